@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+QUALIFIER := build/qualifier
+QUALIFIER_PORTS := VDD VSS clk en bias_ok comp ota_rst ota_fast wake
+CORNER ?= tt_025C_1v80
+
+.PHONY: all lint unit signoff test demo pending clean
+
+all: $(QUALIFIER)/lesvane_qualifier.spice $(QUALIFIER)/qualifier_cosim.vvp
+
+# QUALIFIER
+$(QUALIFIER)/lesvane_qualifier.json: rtl/lesvane_qualifier.sv flow/synth.tcl
+	mkdir -p $(QUALIFIER)
+	TMPDIR=/tmp QUALIFIER_OUT=$(QUALIFIER) yosys -q -c flow/synth.tcl -l $(QUALIFIER)/synth.log
+
+$(QUALIFIER)/lesvane_qualifier.spice: $(QUALIFIER)/lesvane_qualifier.json flow/netlist_to_spice.py
+	$(PYTHON) flow/netlist_to_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ \
+	  --top lesvane_qualifier --ports "$(QUALIFIER_PORTS)"
+
+$(QUALIFIER)/qualifier_cosim.vvp: tb/dlclkp_model.sv tb/qualifier_cosim.sv rtl/lesvane_qualifier.sv
+	mkdir -p $(QUALIFIER)
+	iverilog -g2012 -s qualifier_cosim -o $@ $^
+
+lint:
+	verilator --lint-only -Wall -Wno-TIMESCALEMOD --top-module lesvane_qualifier \
+	  flow/lint.vlt rtl/lesvane_qualifier.sv $(KIT_HD)/verilog/sky130_fd_sc_hd__blackbox.v
+
+# CHECKS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/lesvane.toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: all lint unit signoff pending
+
+# DEMO
+demo: all
+	signoff sim signoff/lesvane.toml wake_m56 --corner $(CORNER)
+	$(PYTHON) doc/plot_wake.py build/signoff/lesvane.sim.wake_m56/spec/wake_m56/$(CORNER)/wake_m56.csv doc/wake_m56.png
+
+clean:
+	rm -rf build

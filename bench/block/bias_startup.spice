@@ -1,0 +1,72 @@
+Bias start-up from the rising edge of EN
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../netlist/lesvane_bias.spice
+.temp 25
+.param vdd=1.8
+
+VSUPPLY vdd 0 {vdd}
+VHALF half 0 {vdd/2}
+
+* EN
+* A full-swing edge at 5 us, 10 ns long, through 1 kohm.
+VEN en_source 0 pwl(0 0 5u 0 5.01u {vdd})
+REN en_source en 1k
+
+XDUT vdd 0 en vg vref vbn_det vbp vbn bias_ok lesvane_bias
+
+* LOADS
+* Gate and wire estimates for the blocks on each line.
+CVG vg 0 1p
+CVREF vref 0 0.5p
+CVBN vbn 0 0.2p
+CVBP vbp 0 0.3p
+CDET vbn_det 0 0.1p
+XOKLOAD bias_ok 0 0 vdd vdd bias_ok_b sky130_fd_sc_hd__inv_1
+
+.save @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[id] i(vsupply) v(vref) v(vg) v(bias_ok) v(vbn) v(vbp) v(vbn_det) v(half)
+
+.control
+set num_threads=1
+tran 20n 100u
+
+* FINAL VALUES
+let reference = @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[id]
+meas tran reference_final avg reference from=95u to=100u
+meas tran supply_final avg i(vsupply) from=95u to=100u
+meas tran down_supply avg i(vsupply) from=3u to=5u
+meas tran vref_final avg v(vref) from=95u to=100u
+meas tran vg_final avg v(vg) from=95u to=100u
+meas tran vbn_final avg v(vbn) from=95u to=100u
+meas tran vbp_final avg v(vbp) from=95u to=100u
+meas tran vbn_det_final avg v(vbn_det) from=95u to=100u
+
+* SETTLING
+* Each time is the last moment the line is outside its band, from the EN edge.
+let outside = abs(reference - reference_final) gt 0.05*reference_final
+let reference_settle = 1e6*(vecmax(time*outside) - 5u)
+let outside_vref = abs(v(vref) - vref_final) gt 10u
+let vref_settle = 1e6*(vecmax(time*outside_vref) - 5u)
+let outside_vg = abs(v(vg) - vg_final) gt 10u
+let vg_settle = 1e6*(vecmax(time*outside_vg) - 5u)
+meas tran ok_time when v(bias_ok)=v(half) rise=1
+let ok_delay = 1e6*(ok_time - 5u)
+
+let reference_na = 1e9*reference_final
+let supply_na = -1e9*supply_final
+let down_na = -1e9*down_supply
+echo "reference_na = $&reference_na"
+echo "supply_na = $&supply_na"
+echo "down_current_na = $&down_na"
+echo "vref_v = $&vref_final"
+echo "vg_v = $&vg_final"
+echo "vbn_v = $&vbn_final"
+echo "vbp_v = $&vbp_final"
+echo "vbn_det_v = $&vbn_det_final"
+echo "reference_settle_us = $&reference_settle"
+echo "vref_settle_us = $&vref_settle"
+echo "vg_settle_us = $&vg_settle"
+echo "bias_ok_delay_us = $&ok_delay"
+.endc
+.end

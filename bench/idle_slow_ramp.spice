@@ -1,0 +1,35 @@
+idle_slow_ramp: WAKE pulses from a 1 ms supply ramp with EN high and no input
+.param supply_start=0 ripple=0 t_ramp=1m t_en=0 t_en_rise=1m
+.include bench/chain.spice
+XRF RFP RFN VG front_end_silent
+
+.control
+set num_threads=1
+save v(VDD) v(WAKE) v(OTA_RST) v(OTA_FAST) v(XMACRO.OUT) v(XMACRO.VREF)
+tran 20n 1300u
+
+* WAKE PULSES
+* EN rises with the supply. WAKE is counted from the first supply edge; a run
+* whose OTA_RST never falls has watched nothing and reads -1, so that it fails.
+meas tran supply avg v(VDD) from=1280u to=1300u
+let high = v(WAKE) gt supply/2
+let last = length(high) - 1
+let before = length(high) - 2
+let rising = high[1,$&last] gt high[0,$&before]
+let wake_count = mean(rising)*length(rising) + high[0]
+let release = vecmax(time*(v(OTA_RST) gt supply/2))
+let settled = vecmax(time*(v(OTA_FAST) gt supply/2))
+if release gt 1280e-6
+  let wake_count = -1
+end
+let watched_us = (1300e-6 - release)*1e6
+echo "wake_count = $&wake_count"
+echo "watched_us = $&watched_us"
+
+* EXCURSION
+* Largest move of OUT towards the trip, from the end of the fast phase on.
+let toward_trip = (v(XMACRO.VREF) - v(XMACRO.OUT))*(time gt settled)
+let excursion_mv = vecmax(toward_trip)*1e3
+echo "excursion_mv = $&excursion_mv"
+.endc
+.end

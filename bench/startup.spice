@@ -1,0 +1,73 @@
+startup: bias start-up and OTA settling from enable
+.include bench/front_end.spice
+.include tb/qualifier_cosim.spice
+
+* SUPPLY, ENABLE AND CLOCK
+VSUPPLY SUPPLY 0 {vdd}
+RSUPPLY SUPPLY VDD 1
+VENABLE ENABLE 0 pwl(0 0 10u 0 10.005u {vdd})
+RENABLE ENABLE EN 1k
+VCLOCK CLOCK 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
+RCLOCK CLOCK CLK 200
+
+* CHAIN UNDER TEST
+* The bias block takes its supply through VPROBE, which reads its current.
+XRF RFP RFN VG front_end_silent
+VPROBE VDD VDD_BIAS 0
+XBIAS VDD_BIAS 0 EN VG VREF VBN_DET VBP VBN BIAS_OK lesvane_bias
+XDET VDD 0 RFP RFN VG VBN_DET VS_SIG VS_REF lesvane_detector
+XOTA VDD 0 VS_SIG VS_REF VREF OTA_RST OTA_FAST VBP VBN OUT lesvane_ota
+XCMP VDD 0 VREF OUT VBP VBN COMP lesvane_comparator
+XQUAL VDD 0 CLK EN BIAS_OK COMP OTA_RST OTA_FAST WAKE qualifier_cosim
+CWAKE WAKE 0 20f
+
+* STARTED TWIN
+* A copy enabled at 0.1 us and kicked by the bench gives the expected started
+* bias current and the amplifier's DC rest. The kick pulls 2 uA from its VBP
+* line for 0.3 us, so the twin starts whether or not its own start-up circuit
+* works, and the expectation never depends on that circuit. Its amplifier is
+* held in reset, where OUT rests at VREF plus the input offset, as it does at
+* DC once released.
+VPROBE_TWIN VDD VDD_BIAS_TWIN 0
+VENABLE_TWIN ENABLE_TWIN 0 pwl(0 0 0.1u 0 0.105u {vdd})
+RENABLE_TWIN ENABLE_TWIN EN_TWIN 1k
+IKICK_TWIN VBP_TWIN 0 pwl(0 0 0.2u 0 0.21u 2u 0.5u 2u 0.51u 0)
+XBIAS_TWIN VDD_BIAS_TWIN 0 EN_TWIN VG_TWIN VREF_TWIN VBN_DET_TWIN VBP_TWIN VBN_TWIN BIAS_OK_TWIN lesvane_bias
+XRF_TWIN RFP_TWIN RFN_TWIN VG_TWIN front_end_silent
+XDET_TWIN VDD 0 RFP_TWIN RFN_TWIN VG_TWIN VBN_DET_TWIN VS_SIG_TWIN VS_REF_TWIN lesvane_detector
+RRESET_TWIN VDD OTA_RST_TWIN 1k
+RFAST_TWIN VDD OTA_FAST_TWIN 1k
+XOTA_TWIN VDD 0 VS_SIG_TWIN VS_REF_TWIN VREF_TWIN OTA_RST_TWIN OTA_FAST_TWIN VBP_TWIN VBN_TWIN OUT_TWIN lesvane_ota
+XCMP_TWIN VDD 0 VREF_TWIN OUT_TWIN VBP_TWIN VBN_TWIN COMP_TWIN lesvane_comparator
+XLOAD_TWIN COMP_TWIN 0 0 VDD VDD COMP_N_TWIN sky130_fd_sc_hd__inv_1
+XLOADOK_TWIN BIAS_OK_TWIN 0 0 VDD VDD BIAS_OK_N_TWIN sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save i(VPROBE) i(VPROBE_TWIN) v(OUT) v(OUT_TWIN) v(OTA_RST) v(VDD)
+tran 20n 150u
+
+* BIAS START
+* The last time the bias current was more than 5% from the twin's, counted
+* from EN; a bias that is still off at the end reads the whole run, 140 us.
+meas tran expected avg i(VPROBE_TWIN) from=140u to=150u
+let off = abs(i(VPROBE) - expected) gt 0.05*abs(expected)
+let bias_start_us = (vecmax(time*off) - 10e-6)*1e6
+echo "bias_start_us = $&bias_start_us"
+let expected_ua = -expected*1e6
+echo "bias_expected_ua = $&expected_ua"
+
+* OTA SETTLING
+* OUT must stay within 2 mV of the twin's DC rest; if OTA_RST never
+* falls, the figure reads the whole run.
+meas tran supply avg v(VDD) from=0 to=10u
+meas tran resting avg v(OUT_TWIN) from=140u to=150u
+let away = abs(v(OUT) - resting) gt 2e-3
+let held = v(OTA_RST) gt supply/2
+let ota_settle_us = (vecmax(time*((away + held) gt 0)) - 10e-6)*1e6
+if vecmax(time*held) gt 149e-6
+  let ota_settle_us = 140
+end
+echo "ota_settle_us = $&ota_settle_us"
+.endc
+.end

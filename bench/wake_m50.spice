@@ -1,0 +1,23 @@
+wake_m50: WAKE delay from a -50 dBm burst
+.param ripple=0 pdbm=-50 supply_start=1 t_ramp=1n t_en=1u t_en_rise=5n t_burst=101u burst_len=35u
+.include bench/chain.spice
+XRF RFP RFN VG front_end pdbm={pdbm} ton={t_burst} toff={t_burst + burst_len}
+
+.control
+set num_threads=1
+save v(VDD) v(WAKE)
+tran 20n 136u
+
+* WAKE DELAY
+* WAKE is counted from the EN edge, so a WAKE before the burst at
+* 101 us gives a negative delay, and no WAKE gives the 35 us window watched.
+meas tran supply avg v(VDD) from=91u to=101u
+let low = v(WAKE) lt supply/2
+let first = vecmin(time + low)
+let wake_delay_us = (first - 101e-6)*1e6
+if first gt 1
+  let wake_delay_us = 35
+end
+echo "wake_delay_us = $&wake_delay_us"
+.endc
+.end

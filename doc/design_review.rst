@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had only the
+specification, the plan and the locked limits. A second review of the plan
+added two cases (S1 and S2). Each finding below was reproduced on paper, the plan
+was fixed, and no limit was eased. The last column names the run that covers
+the finding now; where that run is still to come, it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With EN low and CLK running, each kit flop burns about 23 nA in its
+       clock inverters, so 14 to 16 flops exceed the 200 nA power-down limit.
+     - blocking
+     - One sky130_fd_sc_hd__dlclkp_1 gated by EN ahead of every flop.
+     - ``current`` (down_na, synthesised qualifier, CLK running)
+   * - R2
+     - With the pair's bulk at VSS the source moves by v^2/(16 n^2 UT), about
+       0.25 mV at 14 mV, and WAKE at -56 dBm comes late or never.
+     - blocking
+     - Each pair's bulk on its own source in an isolated p-well; at least
+       15 mV at the gates; peak at OUT at least 1.5 times the threshold.
+     - ``wake_m56`` (wake_delay_us, baseband_mv)
+   * - R3
+     - Sense gates fed from VG through 2 Mohm lag VG at release by up to
+       80 mV behind the match's DC-block capacitance, and the resistors add
+       about 2 mV rms at OUT.
+     - blocking
+     - The gates take their DC from the VG port through the match's shunt
+       inductors, with no resistor.
+     - ``idle``, ``startup`` (ota_settle_us), ``noise``
+   * - R4
+     - Offsets of 1.5 and 1.8 mV combine to 2.34 mV, and a 30-sample sigma
+       then misses the 2.5 mV limit with about 27% chance.
+     - serious
+     - Design for 2.0 mV combined: OTA 1.2 mV, comparator 1.6 mV.
+     - ``offset`` (threshold_mv, 30 samples)
+   * - R5
+     - During enable the OTA lags VREF by more than 20 mV, COMP is high for
+       about 14 us, and a sticky WAKE is raised before release.
+     - serious
+     - The run counter and WAKE are held clear until the fast phase after
+       release ends; every bench counts WAKE from the first supply or EN edge.
+     - ``idle``, ``wake_m56``, ``wake_m50``, ``burst_m70``
+   * - R6
+     - A fixed pseudo-resistor gate bias moves the high-pass corner 60 to 100
+       times from tt 25 C to ff 85 C, past the 20 kHz pole.
+     - serious
+     - Replica-biased pseudo-resistors, corner within 0.5 to 2 kHz.
+     - ``ota_loop`` (hp_corner_hz at three corners)
+   * - R7
+     - A 2 mV release step and 20 uV of input drift together leave 3.8 mV
+       at 100 us.
+     - serious
+     - At most 1 mV of release step and 10 uV of differential drift.
+     - ``startup`` (ota_settle_us)
+   * - R8
+     - A bias that never starts equals its own final value, so a start-up
+       figure read against the final value passes with nothing started.
+     - serious
+     - bias_start_us is read against the expected started current and
+       ota_settle_us against the released amplifier's DC rest; a run where
+       nothing starts prints its run length.
+     - ``startup``; the planted fault ``startup_open``
+   * - R9
+     - With EN high while VDD ramps, nothing resets the qualifier and a
+       sticky WAKE can come up high.
+     - serious
+     - The qualifier is reset while EN or BIAS_OK is low.
+     - ``idle`` (VDD ramp with EN high); the qualifier's reset test is still
+       to come
+   * - S1
+     - When OTA_RST opens, each input keeps a random charge of sqrt(kT Cin),
+       about 4.1 mV rms at OUT in all, which decays with the 160 us high-pass
+       time constant. Transients are silent in ngspice, so no bench sees it.
+     - serious
+     - OTA_FAST holds both pseudo-resistors near a 20 kHz corner for 25 clock
+       cycles after release, so the sampled charge decays to about 0.2 mV
+       before the 1 kHz phase. The hand estimate is in the noise budget.
+     - ``ota_loop`` (fast-mode corner); hand estimate in
+       ``doc/design_notes.rst``
+   * - S2
+     - With EN high and a 1 ms supply ramp, BIAS_OK rises near 1.1 V and the
+       OTA is released near 1.2 V, before a PMOS-input OTA has headroom, so
+       OUT falls and COMP latches a false WAKE.
+     - serious
+     - BIAS_OK also needs a replica of the OTA's input branch to conduct.
+     - ``idle_slow_ramp`` (project row, three corners)

@@ -1,0 +1,75 @@
+.subckt lesvane_bias VDD VSS EN VG VREF VBN_DET VBP VBN BIAS_OK
+
+* ENABLE
+XMENP en_b EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMENN en_b EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* BETA MULTIPLIER
+* MN1 and MP1 are the VBN and VBP reference units themselves. MN2 is four separate units
+* over R1 (about 224 kohm), which sets 250 nA in each branch at tt_025C_1v80.
+XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2A VBP VBN degen VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2B VBP VBN degen VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2C VBP VBN degen VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2D VBP VBN degen VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR1 degen VSS VSS sky130_fd_pr__res_high_po_0p35 l=230
+XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 VREF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* REFERENCE VOLTAGE
+* VREF sits on the MN1 branch, one Vgs plus the drop on R2, so it costs no current of its
+* own. The drop on R2 rises with temperature and offsets part of the fall of Vgs.
+XR2 VREF VBN VSS sky130_fd_pr__res_high_po_0p35 l=450
+XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+
+* START-UP
+* The latch powers up and resets with start high, which pulls VBP down through MSK. Once
+* VBN is up MSB flips the latch, and start-up then draws no current.
+XMSR start EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSA start start_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSB start VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSIP start_b start VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSIN start_b start VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCSA start VDD sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCSB start_b VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XMSK VBP start kick VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSE kick EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* DETECTOR GATE REPLICA
+* One detector finger at the detector's 250 nA a finger, its bulk on its source, over a
+* diode-connected unit that is also the VBN_DET line. VG then follows the detector's Vgs
+* plus its tail's headroom over corners.
+XMP3 VG VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGR VG VG VBN_DET VBN_DET sky130_fd_pr__nfet_01v8 W=5 L=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMGD VBN_DET VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCVG VG VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+
+* POWER-DOWN
+XMDN VBN en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDD VBN_DET en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDQ ok_sense en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* BIAS_OK
+* The pull-up is a replica of the amplifier's tail and lvt input device at its current
+* density, half a unit, so it conducts only once VDD gives the amplifier its headroom. Its
+* tail mirrors a copy of MN1 rather than VBP: the pull-down is a copy of one MN2 unit with
+* its share of R1, and both follow VBN alone, so the node rises only once VBN carries more
+* than half the design current, however the PMOS mirror is crushed on a slow supply ramp.
+* MOH holds the sense node low until the start-up latch has released.
+XMOC ok_mirror VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOD ok_mirror ok_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOT ok_tail ok_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOI ok_sense VREF ok_tail ok_tail sky130_fd_pr__pfet_01v8_lvt W=16.8 L=4 ad=4.872 as=4.872 pd=34.18 ps=34.18
+XMOS ok_sense VBN ok_degen VSS sky130_fd_pr__nfet_01v8 W=1.5 L=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XROS ok_degen VSS VSS sky130_fd_pr__res_high_po_0p35 l=613
+XMOH ok_sense start VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOKBUF ok_sense VSS VSS VDD VDD BIAS_OK sky130_fd_sc_hd__buf_1
+
+* WIRE ESTIMATES
+CW1 VBN VSS 5f
+CW2 VBP VSS 5f
+CW3 VBN_DET VSS 5f
+CW4 ok_sense VSS 2f
+
+.ends lesvane_bias

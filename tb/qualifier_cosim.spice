@@ -1,0 +1,29 @@
+* Qualifier RTL in Icarus through d_cosim, with kit inverters on both sides of the bridges
+
+.subckt qualifier_cosim VDD VSS CLK EN BIAS_OK COMP OTA_RST OTA_FAST WAKE
+
+* INPUTS
+* Two inverters on each input, so that below the bridge threshold during a supply
+* ramp every input reads low and the qualifier stays in reset, as the cells would.
+XICLK1 CLK VSS VSS VDD VDD CLK_N sky130_fd_sc_hd__inv_1
+XICLK2 CLK_N VSS VSS VDD VDD CLK_B sky130_fd_sc_hd__inv_1
+XIEN1 EN VSS VSS VDD VDD EN_N sky130_fd_sc_hd__inv_1
+XIEN2 EN_N VSS VSS VDD VDD EN_B sky130_fd_sc_hd__inv_1
+XIOK1 BIAS_OK VSS VSS VDD VDD BIAS_OK_N sky130_fd_sc_hd__inv_1
+XIOK2 BIAS_OK_N VSS VSS VDD VDD BIAS_OK_B sky130_fd_sc_hd__inv_1
+XICMP1 COMP VSS VSS VDD VDD COMP_N sky130_fd_sc_hd__inv_1
+XICMP2 COMP_N VSS VSS VDD VDD COMP_B sky130_fd_sc_hd__inv_1
+AIN [CLK_B EN_B BIAS_OK_B COMP_B] [D_CLK D_EN D_BIAS_OK D_COMP] to_digital
+.model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
+
+* LOGIC
+AQUAL [D_CLK D_EN D_BIAS_OK D_COMP] [D_OTA_RST_N D_OTA_FAST_N D_WAKE_N] qualifier
+.model qualifier d_cosim simulation="ivlng" sim_args=["$ROOT/build/qualifier/qualifier_cosim.vvp"] delay=10p
+
+* OUTPUTS
+AOUT [D_OTA_RST_N D_OTA_FAST_N D_WAKE_N] [OTA_RST_N OTA_FAST_N WAKE_N] to_analog
+.model to_analog dac_bridge out_low=0 out_high=1.8 t_rise=200p t_fall=200p
+XORST OTA_RST_N VSS VSS VDD VDD OTA_RST sky130_fd_sc_hd__inv_1
+XOFST OTA_FAST_N VSS VSS VDD VDD OTA_FAST sky130_fd_sc_hd__inv_1
+XOWAKE WAKE_N VSS VSS VDD VDD WAKE sky130_fd_sc_hd__inv_1
+.ends

@@ -1,0 +1,24 @@
+// Qualifier seen from ngspice: one input and one output vector, the outputs inverted for the kit inverters that follow.
+// The 1 ns precision is also the tick of the ngspice shim, which reports any step
+// back in time longer than one tick; the analog solver often backs up by a few ps.
+`timescale 1ns / 1ns
+module qualifier_cosim (
+  input  logic [0:3] inputs,     // clk, en, bias_ok, comp in the order of the bridge
+  output logic [0:2] outputs_n   // ota_rst, ota_fast, wake in the order of the bridge, each ahead of a kit inverter
+);
+
+  logic ota_rst, ota_fast, wake;
+
+  lesvane_qualifier qualifier (
+    .clk     (inputs[0]),
+    .en      (inputs[1]),
+    .bias_ok (inputs[2]),
+    .comp    (inputs[3]),
+    .ota_rst (ota_rst),
+    .ota_fast(ota_fast),
+    .wake    (wake)
+  );
+
+  assign outputs_n = ~{ota_rst, ota_fast, wake};
+
+endmodule
