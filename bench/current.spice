@@ -3,11 +3,11 @@ current: supply current listening and in power-down, with the clock running
 .include bench/front_end.spice
 
 * SUPPLY
-VSUPPLY SUPPLY 0 pwl(0 0 10u {vdd})
+VSUPPLY SUPPLY 0 {vdd}
 RSUPPLY SUPPLY VDD 1
 
 * ENABLE AND CLOCK
-VENABLE ENABLE 0 pwl(0 0 20u 0 20.005u {vdd} 160u {vdd} 160.005u 0)
+VENABLE ENABLE 0 pwl(0 0 1u 0 1.005u {vdd} 110u {vdd} 110.005u 0)
 RENABLE ENABLE EN 1k
 VCLOCK CLOCK 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
 RCLOCK CLOCK CLK 200
@@ -23,12 +23,13 @@ CWAKE WAKE 0 20f
 .control
 set num_threads=1
 save i(VSUPPLY) v(XMACRO.OTA_FAST)
-tran 20n 240u
+tran 20n 160u
 
 * The listening window opens after the fast phase ends, so that it holds the
-* settled chain and 20 clock cycles; power-down is read 40 us after EN falls.
-meas tran listen avg i(VSUPPLY) from=130u to=150u
-meas tran down avg i(VSUPPLY) from=200u to=240u
+* settled chain and 15 clock cycles; power-down is read 20 to 50 us after EN
+* falls, with the clock still running.
+meas tran listen avg i(VSUPPLY) from=95u to=110u
+meas tran down avg i(VSUPPLY) from=130u to=160u
 let listen_ua = -listen*1e6
 let down_na = -down*1e9
 echo "listen_ua = $&listen_ua"

@@ -14,6 +14,14 @@ RCLOCK CLOCK CLK 200
 * The bias block takes its supply through VPROBE, which reads its current.
 XRF RFP RFN VG front_end_silent
 VPROBE VDD VDD_BIAS 0
+
+* CURRENT MONITOR
+* The probe current into 1 Mohm and 0.5 pF, 1 V per uA through a 0.5 us
+* first-order filter, so that the few-ns spikes of each clock edge are not read
+* as a bias still starting.
+FMONITOR 0 MONITOR_FILTERED VPROBE 1
+RMONITOR MONITOR_FILTERED 0 1meg
+CMONITOR MONITOR_FILTERED 0 0.5p
 XBIAS VDD_BIAS 0 EN VG VREF VBN_DET VBP VBN BIAS_OK lesvane_bias
 XDET VDD 0 RFP RFN VG VBN_DET VS_SIG VS_REF lesvane_detector
 XOTA VDD 0 VS_SIG VS_REF VREF OTA_RST OTA_FAST VBP VBN OUT lesvane_ota
@@ -26,8 +34,10 @@ CWAKE WAKE 0 20f
 * bias current and the amplifier's DC rest. The kick pulls 2 uA from its VBP
 * line for 0.3 us, so the twin starts whether or not its own start-up circuit
 * works, and the expectation never depends on that circuit. Its amplifier is
-* held in reset, where OUT rests at VREF plus the input offset, as it does at
-* DC once released.
+* held in reset, where OUT rests at VREF plus the input offset as it does at DC
+* once released, and from 1 us in the slow mode, where its pseudo-resistor
+* replica draws what it draws in the released chain. Both modes start as in the
+* chain under test, so the two share one operating point at time zero.
 VPROBE_TWIN VDD VDD_BIAS_TWIN 0
 VENABLE_TWIN ENABLE_TWIN 0 pwl(0 0 0.1u 0 0.105u {vdd})
 RENABLE_TWIN ENABLE_TWIN EN_TWIN 1k
@@ -36,7 +46,8 @@ XBIAS_TWIN VDD_BIAS_TWIN 0 EN_TWIN VG_TWIN VREF_TWIN VBN_DET_TWIN VBP_TWIN VBN_T
 XRF_TWIN RFP_TWIN RFN_TWIN VG_TWIN front_end_silent
 XDET_TWIN VDD 0 RFP_TWIN RFN_TWIN VG_TWIN VBN_DET_TWIN VS_SIG_TWIN VS_REF_TWIN lesvane_detector
 RRESET_TWIN VDD OTA_RST_TWIN 1k
-RFAST_TWIN VDD OTA_FAST_TWIN 1k
+VFAST_TWIN FAST_TWIN 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+RFAST_TWIN FAST_TWIN OTA_FAST_TWIN 1k
 XOTA_TWIN VDD 0 VS_SIG_TWIN VS_REF_TWIN VREF_TWIN OTA_RST_TWIN OTA_FAST_TWIN VBP_TWIN VBN_TWIN OUT_TWIN lesvane_ota
 XCMP_TWIN VDD 0 VREF_TWIN OUT_TWIN VBP_TWIN VBN_TWIN COMP_TWIN lesvane_comparator
 XLOAD_TWIN COMP_TWIN 0 0 VDD VDD COMP_N_TWIN sky130_fd_sc_hd__inv_1
@@ -44,17 +55,17 @@ XLOADOK_TWIN BIAS_OK_TWIN 0 0 VDD VDD BIAS_OK_N_TWIN sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save i(VPROBE) i(VPROBE_TWIN) v(OUT) v(OUT_TWIN) v(OTA_RST) v(VDD)
+save v(MONITOR_FILTERED) i(VPROBE_TWIN) v(OUT) v(OUT_TWIN) v(OTA_RST) v(VDD)
 tran 20n 150u
 
 * BIAS START
-* The last time the bias current was more than 5% from the twin's, counted
-* from EN; a bias that is still off at the end reads the whole run, 140 us.
+* The last time the filtered bias current was more than 5% from the twin's,
+* counted from EN; a bias still off at the end reads the whole run, 140 us.
 meas tran expected avg i(VPROBE_TWIN) from=140u to=150u
-let off = abs(i(VPROBE) - expected) gt 0.05*abs(expected)
+let off = abs(v(MONITOR_FILTERED) - expected*1e6) gt 0.05*abs(expected*1e6)
 let bias_start_us = (vecmax(time*off) - 10e-6)*1e6
 echo "bias_start_us = $&bias_start_us"
-let expected_ua = -expected*1e6
+let expected_ua = abs(expected)*1e6
 echo "bias_expected_ua = $&expected_ua"
 
 * OTA SETTLING

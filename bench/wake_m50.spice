@@ -6,6 +6,8 @@ XRF RFP RFN VG front_end pdbm={pdbm} ton={t_burst} toff={t_burst + burst_len}
 .control
 set num_threads=1
 save v(VDD) v(WAKE)
+* The run stops when WAKE rises, which saves the rest of the burst.
+stop when v(WAKE) gt 0.9
 tran 20n 136u
 
 * WAKE DELAY

@@ -6,6 +6,8 @@ XRF RFP RFN VG front_end pdbm={pdbm} ton={t_burst} toff={t_burst + burst_len}
 .control
 set num_threads=1
 save v(VDD) v(WAKE) v(XMACRO.OUT)
+* The run stops when WAKE rises, which saves the rest of the burst.
+stop when v(WAKE) gt 0.9
 tran 20n 136u
 
 * WAKE DELAY
@@ -22,7 +24,7 @@ echo "wake_delay_us = $&wake_delay_us"
 
 * BASEBAND
 meas tran rest avg v(XMACRO.OUT) from=91u to=101u
-meas tran lowest min v(XMACRO.OUT) from=101u to=136u
+meas tran lowest min v(XMACRO.OUT) from=101u
 let baseband_mv = (rest - lowest)*1e3
 echo "baseband_mv = $&baseband_mv"
 wrdata wake_m56.csv v(XMACRO.OUT) v(WAKE)

@@ -66,9 +66,10 @@ the finding now; where that run is still to come, it says so.
      - A bias that never starts equals its own final value, so a start-up
        figure read against the final value passes with nothing started.
      - serious
-     - bias_start_us is read against the expected started current and
-       ota_settle_us against the released amplifier's DC rest; a run where
-       nothing starts prints its run length.
+     - bias_start_us is read against the started current of a twin chain
+       that the testbench itself kicks, so the expectation never rests on the
+       start-up circuit, and ota_settle_us against the twin's DC rest; a run
+       where nothing starts prints its run length.
      - ``startup``; the planted fault ``startup_open``
    * - R9
      - With EN high while VDD ramps, nothing resets the qualifier and a
@@ -92,5 +93,11 @@ the finding now; where that run is still to come, it says so.
        OTA is released near 1.2 V, before a PMOS-input OTA has headroom, so
        OUT falls and COMP latches a false WAKE.
      - serious
-     - BIAS_OK also needs a replica of the OTA's input branch to conduct.
+     - BIAS_OK also needs a replica of the OTA's input branch to conduct, and
+       its sink grows more slowly than the reference, so it waits for the bias
+       to be near its design value. On a 1 ms ramp BIAS_OK now rises at
+       1.33 V (tt), 1.51 V (ss) and 1.16 V (ff) with 0.88 to 1.0 of the final
+       current (``bench/block/bias_ramp.spice``, schematic). The headroom left
+       then is 0.59, 0.74 and 0.44 V, less than the plan's 0.8 V rule, and the
+       chain run on the ramp is what judges it.
      - ``idle_slow_ramp`` (project row, three corners)

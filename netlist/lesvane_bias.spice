@@ -14,13 +14,22 @@ XMN2C VBP VBN degen VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 
 XMN2D VBP VBN degen VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR1 degen VSS VSS sky130_fd_pr__res_high_po_0p35 l=230
 XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2 VREF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REFERENCE VOLTAGE
-* VREF sits on the MN1 branch, one Vgs plus the drop on R2, so it costs no current of its
-* own. The drop on R2 rises with temperature and offsets part of the fall of Vgs.
-XR2 VREF VBN VSS sky130_fd_pr__res_high_po_0p35 l=450
+* VREF has its own branch, one Vgs plus the drop on R2, and stays out of the loop. While
+* the OTA is in reset, VREF is tied through Cin to the detector's dummy source, whose
+* tail can pull 1.5 uA out of it, and on the MN1 branch that collapsed the multiplier.
+XMP4 VREF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR2 VREF vref_foot VSS sky130_fd_pr__res_high_po_0p35 l=450
+XMN3 vref_foot vref_foot VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+
+* VREF CLAMP
+* A follower from VG catches VREF about one threshold below VG when the OTA's input
+* coupling drags it down at enable, so VREF recovers within microseconds. At rest it is
+* off and moves VREF by about 20 uV.
+XMVC VDD VG VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * START-UP
 * The latch powers up and resets with start high, which pulls VBP down through MSK. Once
@@ -50,26 +59,40 @@ XMDD VBN_DET en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.12
 XMDP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDQ ok_sense en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* BIAS_OK
-* The pull-up is a replica of the amplifier's tail and lvt input device at its current
-* density, half a unit, so it conducts only once VDD gives the amplifier its headroom. Its
-* tail mirrors a copy of MN1 rather than VBP: the pull-down is a copy of one MN2 unit with
-* its share of R1, and both follow VBN alone, so the node rises only once VBN carries more
-* than half the design current, however the PMOS mirror is crushed on a slow supply ramp.
-* MOH holds the sense node low until the start-up latch has released.
-XMOC ok_mirror VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOD ok_mirror ok_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOT ok_tail ok_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOI ok_sense VREF ok_tail ok_tail sky130_fd_pr__pfet_01v8_lvt W=16.8 L=4 ad=4.872 as=4.872 pd=34.18 ps=34.18
-XMOS ok_sense VBN ok_degen VSS sky130_fd_pr__nfet_01v8 W=1.5 L=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XROS ok_degen VSS VSS sky130_fd_pr__res_high_po_0p35 l=613
+* BIAS_OK SOURCE
+* An eighth of the VBN_DET current, which flows only once VG has charged, through a
+* cascode on VREF, which passes it only once VREF is near its working level.
+XMOC1 ok_foot VBN_DET ok_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOC2 ok_stack VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOR ok_mirror VREF ok_foot VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOD ok_mirror ok_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BIAS_OK COMPARATOR
+* The pull-up is a tail replica and an lvt input replica at ten times the OTA's input
+* current density, so it delivers its current only once VDD - VREF covers the OTA's input
+* stage with some margin. The sink is a unit on VBN over 3.6 Mohm. Its current grows far
+* more slowly than the reference, so the comparison has a fixed point and does not hold
+* at any current.
+XMOT ok_tail ok_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOI ok_sense VREF ok_tail ok_tail sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMOS ok_sense VBN ok_degen VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XROS ok_degen VSS VSS sky130_fd_pr__res_high_po_0p35 l=3700
 XMOH ok_sense start VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOKBUF ok_sense VSS VSS VDD VDD BIAS_OK sky130_fd_sc_hd__buf_1
+
+* HYSTERESIS
+* Once BIAS_OK is high a small device on VBP joins the pull-up and takes the node to VDD,
+* so a dip of the lines cannot toggle BIAS_OK. It is kept small to keep its switching
+* charge off VBP.
+XMOP ok_hold VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMOW ok_sense ok_b ok_hold VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOKINV ok_sense VSS VSS VDD VDD ok_b sky130_fd_sc_hd__inv_1
+XOKBUF ok_b VSS VSS VDD VDD BIAS_OK sky130_fd_sc_hd__inv_1
 
 * WIRE ESTIMATES
 CW1 VBN VSS 5f
 CW2 VBP VSS 5f
 CW3 VBN_DET VSS 5f
 CW4 ok_sense VSS 2f
+CW5 VREF VSS 5f
 
 .ends lesvane_bias

@@ -17,13 +17,17 @@ AIN [CLK_B EN_B BIAS_OK_B COMP_B] [D_CLK D_EN D_BIAS_OK D_COMP] to_digital
 .model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 
 * LOGIC
-AQUAL [D_CLK D_EN D_BIAS_OK D_COMP] [D_OTA_RST_N D_OTA_FAST_N D_WAKE_N] qualifier
+AQUAL [D_CLK D_EN D_BIAS_OK D_COMP] [D_OTA_RST_N D_OTA_FAST_N D_WAKE] qualifier
 .model qualifier d_cosim simulation="ivlng" sim_args=["$ROOT/build/qualifier/qualifier_cosim.vvp"] delay=10p
 
 * OUTPUTS
-AOUT [D_OTA_RST_N D_OTA_FAST_N D_WAKE_N] [OTA_RST_N OTA_FAST_N WAKE_N] to_analog
+* The digital outputs read 0 until their first evaluation at time zero, and
+* the wrapper codes 0 as the reset state on every output: OTA_RST and OTA_FAST
+* high through one inverter, WAKE low through two.
+AOUT [D_OTA_RST_N D_OTA_FAST_N D_WAKE] [OTA_RST_N OTA_FAST_N WAKE_A] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.8 t_rise=200p t_fall=200p
 XORST OTA_RST_N VSS VSS VDD VDD OTA_RST sky130_fd_sc_hd__inv_1
 XOFST OTA_FAST_N VSS VSS VDD VDD OTA_FAST sky130_fd_sc_hd__inv_1
-XOWAKE WAKE_N VSS VSS VDD VDD WAKE sky130_fd_sc_hd__inv_1
+XOWAKE1 WAKE_A VSS VSS VDD VDD WAKE_N sky130_fd_sc_hd__inv_1
+XOWAKE2 WAKE_N VSS VSS VDD VDD WAKE sky130_fd_sc_hd__inv_1
 .ends

@@ -1,10 +1,10 @@
-// Qualifier seen from ngspice: one input and one output vector, the outputs inverted for the kit inverters that follow.
+// Qualifier seen from ngspice: one input and one output vector, each output at 0 in its reset state.
 // The 1 ns precision is also the tick of the ngspice shim, which reports any step
 // back in time longer than one tick; the analog solver often backs up by a few ps.
 `timescale 1ns / 1ns
 module qualifier_cosim (
   input  logic [0:3] inputs,     // clk, en, bias_ok, comp in the order of the bridge
-  output logic [0:2] outputs_n   // ota_rst, ota_fast, wake in the order of the bridge, each ahead of a kit inverter
+  output logic [0:2] outputs     // ~ota_rst, ~ota_fast, wake in the order of the bridge
 );
 
   logic ota_rst, ota_fast, wake;
@@ -19,6 +19,8 @@ module qualifier_cosim (
     .wake    (wake)
   );
 
-  assign outputs_n = ~{ota_rst, ota_fast, wake};
+    // The bridges hold every digital output at 0 until its first evaluation, so
+  // each output is coded to read 0 in the reset state.
+  assign outputs = {~ota_rst, ~ota_fast, wake};
 
 endmodule

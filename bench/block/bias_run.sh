@@ -1,6 +1,6 @@
 #!/bin/bash
 # Runs one bias deck at the project corners, or at tt_mm seeds 1 to 30.
-# Usage: bench/block/bias_run.sh DECK [corners|mismatch] [RUN_DIR]
+# Usage: bench/block/bias_run.sh DECK [corners|mismatch] [RUN_DIR]; SEEDS="1 2" limits a mismatch run
 set -euo pipefail
 
 deck=$(realpath "$1")
@@ -32,7 +32,7 @@ run_one() {
 }
 
 if [ "$mode" = mismatch ]; then
-    for seed in $(seq 1 30); do run_one "mm_$seed" 25 1.8; done
+    for seed in ${SEEDS:-$(seq 1 30)}; do run_one "mm_$seed" 25 1.8; done
 else
     run_one tt_025C_1v80 25 1.8
     run_one ss_n20C_1v62 -20 1.62

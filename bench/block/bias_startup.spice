@@ -5,6 +5,7 @@ Bias start-up from the rising edge of EN
 .include ../../netlist/lesvane_bias.spice
 .temp 25
 .param vdd=1.8
+.option reltol=1e-4 gmin=1e-15
 
 VSUPPLY vdd 0 {vdd}
 VHALF half 0 {vdd/2}
@@ -50,8 +51,27 @@ let outside_vref = abs(v(vref) - vref_final) gt 10u
 let vref_settle = 1e6*(vecmax(time*outside_vref) - 5u)
 let outside_vg = abs(v(vg) - vg_final) gt 10u
 let vg_settle = 1e6*(vecmax(time*outside_vg) - 5u)
-meas tran ok_time when v(bias_ok)=v(half) rise=1
-let ok_delay = 1e6*(ok_time - 5u)
+
+* BIAS_OK
+* The first sample above half the supply, the state of the block at that moment, and
+* the number of falling edges after it. A BIAS_OK that never rises reads the whole run.
+let high = v(bias_ok) gt v(half)
+let first = vecmin(time + 1*(1 - high))
+let ok_delay = 1e6*(first - 5u)
+if first ge 1
+  let ok_delay = 100
+  let first = 100u
+end
+meas tran reference_at_ok find reference at=$&first
+meas tran vref_at_ok find v(vref) at=$&first
+meas tran vg_at_ok find v(vg) at=$&first
+let reference_fraction = reference_at_ok/reference_final
+let vref_error_mv = 1e3*(vref_at_ok - vref_final)
+let vg_error_mv = 1e3*(vg_at_ok - vg_final)
+let last = length(high) - 1
+let before = length(high) - 2
+let falling = high[0,$&before]*(1 - high[1,$&last])
+let ok_falls = mean(falling)*length(falling)
 
 let reference_na = 1e9*reference_final
 let supply_na = -1e9*supply_final
@@ -68,5 +88,9 @@ echo "reference_settle_us = $&reference_settle"
 echo "vref_settle_us = $&vref_settle"
 echo "vg_settle_us = $&vg_settle"
 echo "bias_ok_delay_us = $&ok_delay"
+echo "reference_fraction_at_bias_ok = $&reference_fraction"
+echo "vref_error_at_bias_ok_mv = $&vref_error_mv"
+echo "vg_error_at_bias_ok_mv = $&vg_error_mv"
+echo "bias_ok_falls = $&ok_falls"
 .endc
 .end

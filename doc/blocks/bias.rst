@@ -7,26 +7,53 @@ Design
 ``lesvane_bias`` is an NMOS beta multiplier with a PMOS mirror. MN1, one ``nfet_01v8``
 W=1 L=4 unit, is diode-connected and is the VBN line. MN2 is four separate units of the
 same size over R1, a ``res_high_po_0p35`` of length 230 (about 224 kohm). MP1, one
-``pfet_01v8`` W=2 L=4 unit, is diode-connected and is the VBP line. Both branches carry
-250 nA at tt_025C_1v80.
+``pfet_01v8`` W=2 L=4 unit, is diode-connected and is the VBP line, and MP2 feeds MN1
+directly. Both branches carry 250 nA at tt_025C_1v80. The loop holds only gates and wire
+on its two nodes, so nothing outside the block can pull current out of it.
 
-- VREF is taken from the MN1 branch. MP2 feeds MN1 through R2 (``res_high_po_0p35``,
-  length 450), so VREF is one Vgs plus a drop that rises with temperature, and it costs no
-  current of its own. A 1 pF MIM capacitor (22 by 22 um) filters it.
-- VG comes from a replica of the detector as proposed by its bench: one detector finger
-  (W=5 L=0.5, bulk on source) at 250 nA over one diode-connected W=1 L=4 unit. That unit is
-  also the VBN_DET line. VG therefore follows the detector's Vgs and its tail's headroom
-  over corners. A 2 pF MIM capacitor (32 by 32 um) filters it.
+- VREF has a branch of its own. MP4, a VBP unit, feeds R2 (``res_high_po_0p35``, length
+  450) over MN3, a diode-connected VBN unit, so VREF is one Vgs plus a drop that rises
+  with temperature. A 1 pF MIM capacitor (22 by 22 um) filters it.
+- MVC, a small NMOS follower from VDD with its gate on VG, catches VREF about one
+  threshold below VG when the OTA drags it down at enable (see the design failures). At
+  rest it is off and moves VREF by at most 20 uV.
+- VG comes from a replica of one detector finger (W=5 L=0.25, bulk on source) at 250 nA
+  over one diode-connected W=1 L=4 unit, which is also the VBN_DET line. A 2 pF MIM
+  capacitor (32 by 32 um) filters it.
 - The start-up is a latch. EN low, or power-up with its two 50 fF capacitors, sets
   ``start`` high, and MSK then pulls VBP down until VBN is high enough for MSB to flip the
   latch. Once flipped the latch holds with no current. MSK is the device whose removal the
   start-up fault models.
 - EN low pulls VBN and VBN_DET to VSS and VBP to VDD, which turns off every branch.
-- BIAS_OK is a kit ``sky130_fd_sc_hd__buf_1`` on a sense node. A quarter-unit replica of
-  the OTA's tail (``pfet_01v8`` W=0.5 L=4 on VBP) in series with its input device at the
-  OTA's current density (``pfet_01v8_lvt`` W=8.4 L=4, gate on VREF, bulk on its source)
-  pulls the node up. An eighth-unit sink on VBN (W=0.5 L=16) pulls it down, and MOH holds
-  it low while the start-up latch is set.
+
+BIAS_OK
+~~~~~~~
+
+BIAS_OK is a current comparison on the node ``ok_sense``, followed by two kit
+``inv_1`` cells.
+
+- The pull-up current is an eighth of the VBN_DET current (MOC, two W=1 L=16 units in
+  series). MGD only carries its current once MP3 has charged VG, so this source is zero
+  while VG is still rising. It passes through MOR, a cascode with its gate on VREF, which
+  starves it while VREF is well below its working level.
+- A PMOS mirror (W=1 L=16) turns it into the pull-up, which flows through a replica of
+  the OTA's lvt input device (``pfet_01v8_lvt`` W=0.42 L=4, gate on VREF, bulk on its
+  source). At about 35 nA this runs at ten times the OTA's input current density, so the
+  pull-up only delivers its current when VDD - VREF covers the OTA's input stage with
+  some margin (about 80 mV by the weak-inversion law).
+- The sink is MOS, one VBN unit over ROS (``res_high_po_0p35``, length 3700, about
+  3.6 Mohm). The drop of about 90 mV on ROS compresses its current, which by the
+  weak-inversion law grows about a third as fast as the reference. The comparison
+  therefore has a fixed crossing, estimated at 60 to 70% of the design current, instead
+  of a ratio that holds at any current. At the design current the pull-up is 36 nA and
+  the sink 26 nA (tt).
+- Once the node flips, MOW connects MOP (``pfet_01v8`` W=0.42 L=2 on VBP) as a second
+  pull-up, which takes the node to VDD and holds it there. MOH holds the node low while
+  the start-up latch is set, and MDQ while EN is low.
+
+The flip point in current alone was not measured. In every run below, BIAS_OK waited for
+VG or for the supply, not for the current, so the reference was already at 88% or more
+of its final value when BIAS_OK rose.
 
 Ports
 -----
@@ -41,89 +68,163 @@ VREF         out   reference near 0.75 V, gates and capacitors only
 VBN_DET      out   NMOS unit line for the detector tails
 VBP          out   PMOS unit line, W=2 L=4 at 250 nA
 VBN          out   NMOS unit line, W=1 L=4 at 250 nA
-BIAS_OK      out   kit buffer output
+BIAS_OK      out   kit inverter output, high once the bias is up
 ============ ===== ================================================================
 
 Results
 -------
 
-All figures are from the schematic (no layout exists for this block), from
-``bench/block/bias_startup.spice`` run with ``bench/block/bias_run.sh`` at the three
-corners. EN rises at 5 us with a 10 ns edge through 1 kohm. The lines are loaded with
-1 pF on VG, 0.5 pF on VREF, 0.2 pF on VBN, 0.3 pF on VBP and 0.1 pF on VBN_DET, which
-are estimates of the gates and wiring of the other blocks, and BIAS_OK drives a kit
-``inv_1``.
+All figures are from the schematic (no layout exists for this block). The block decks
+run through ``bench/block/bias_run.sh``, which sets the corner's models, temperature and
+supply, or the ``tt_mm`` section with seeds 1 to 30. They use ``reltol=1e-4`` and
+``gmin=1e-15``, as the sign-off configuration does. The lines are loaded with 1 pF on VG,
+0.5 pF on VREF, 0.2 pF on VBN, 0.3 pF on VBP and 0.1 pF on VBN_DET, and BIAS_OK drives a
+kit ``inv_1``.
+
+From the EN edge (``bias_startup.spice``, EN rises at 5 us with a 10 ns edge through
+1 kohm, values at 95 to 100 us):
 
 ============== ======== ======== ======== ======= ======= ======= =========
 Corner         MN1 nA   Total nA Down nA  VREF V  VG V    VBN V   VBP V
 ============== ======== ======== ======== ======= ======= ======= =========
-tt_025C_1v80   256      809      0.03     0.753   1.153   0.639   0.696
-ss_n20C_1v62   203      640      0.03     0.771   1.238   0.673   0.453
-ff_085C_1v98   338      1067     0.16     0.743   1.059   0.605   0.954
+tt_025C_1v80   257      1086     0.005    0.754   1.173   0.639   0.696
+ss_n20C_1v62   203      862      0.001    0.771   1.265   0.673   0.453
+ff_085C_1v98   339      1430     0.17     0.743   1.068   0.605   0.954
 ============== ======== ======== ======== ======= ======= ======= =========
 
-VBN_DET equals VBN to within 0.5 mV at each corner. The total current is MN1's branch,
-MN2's branch, the VG replica and the BIAS_OK replica, so it follows the beta multiplier,
-which runs from -21% to +32% of its typical value.
+The total current is the four unit branches (MN1, MN2, VREF and VG, 250 nA each at tt)
+and 62 nA for BIAS_OK. The VREF branch is what the total gained over the earlier 0.81 to
+1.01 uA. VBN_DET equals VBN to within 0.5 mV at each corner.
 
-Start-up times are counted from the EN edge to the last moment that the line leaves its
-band around its value at 95 to 100 us. BIAS_OK is counted to VDD/2.
+Settling is counted from the EN edge to the last moment that the line is outside its
+band around its final value. BIAS_OK is counted to VDD/2.
 
-============== ================= ================ ============== =============
-Corner         MN1 within 5% us  VREF 10 uV us    VG 10 uV us    BIAS_OK us
-============== ================= ================ ============== =============
-tt_025C_1v80   9.5               27.4             25.9           0.41
-ss_n20C_1v62   10.0              29.7             28.3           1.68
-ff_085C_1v98   8.3               24.2             22.8           0.28
-============== ================= ================ ============== =============
+============== ========== ========== ========== =========== ============== =============
+Corner         MN1 5% us  VREF 10 uV VG 10 uV   BIAS_OK us  MN1 at BIAS_OK VG at BIAS_OK
+                          us         us                     of final       mV
+============== ========== ========== ========== =========== ============== =============
+tt_025C_1v80   1.3        21.8       22.7       15.2        1.01           -4.4
+ss_n20C_1v62   1.4        27.8       30.1       21.1        1.01           -4.4
+ff_085C_1v98   1.2        16.1       16.4       10.1        1.01           -4.5
+============== ========== ========== ========== =========== ============== =============
 
-With MSK removed from a copy of the netlist, the same deck run to 600 us left MN1 at
-0.2 fA (tt), 0.003 fA (ss) and 18 fA (ff), the supply at 0.02 to 0.13 nA, and BIAS_OK low
+BIAS_OK follows the charging of VG (250 nA into 3 pF), which is the last condition to
+be met, and rises when VG is within about 5 mV of its final value. It never fell once
+high in any run.
+
+Supply ramps
+~~~~~~~~~~~~
+
+``bias_ramp.spice`` ramps VDD from 0 to the corner's supply in 1 ms and
+``bias_ramp_fast.spice`` in 10 us, EN tied to VDD through 1 kohm. Settling is counted from
+the end of the ramp, where VDD and EN are both up. A line already in its band there
+reads zero.
+
+============== ======= ========== ============ =========== ======== ========= =========
+Corner         Ramp    VDD at     VDD - VREF   MN1 at      MN1 5%   VREF      VG
+                       BIAS_OK V  at BIAS_OK V BIAS_OK     us       10 uV us  10 uV us
+============== ======= ========== ============ =========== ======== ========= =========
+tt_025C_1v80   1 ms    1.33       0.59         0.96        0        4.7       4.9
+ss_n20C_1v62   1 ms    1.51       0.74         1.00        0        5.5       5.7
+ff_085C_1v98   1 ms    1.16       0.44         0.88        0        4.1       4.1
+tt_025C_1v80   10 us   1.80       1.04         1.01        0.7      19.7      19.7
+ss_n20C_1v62   10 us   1.62       0.85         1.01        0.8      28.7      29.5
+ff_085C_1v98   10 us   1.98       1.24         1.01        0.6      12.4      12.0
+============== ======= ========== ============ =========== ======== ========= =========
+
+On the slow ramp BIAS_OK rises once VDD - VREF covers the lvt replica, which needs
+0.44 V at ff and 85 C and 0.74 V at ss and -20 C, as the OTA's input stage does.
+
+Mismatch
+~~~~~~~~
+
+The same three decks at ``tt_mm``, seeds 1 to 30, all samples passing:
+
+========================================= ================= ================= =================
+Figure                                    EN edge           10 us ramp        1 ms ramp
+========================================= ================= ================= =================
+MN1 current, nA                           202 to 296        same              same
+Total current, nA                         906 to 1257       same              same
+VREF, V                                   0.718 to 0.785
+MN1 within 5%, us                         1.2 to 1.5        0.6 to 0.9        0
+VREF within 10 uV, us                     18.8 to 24.5      16.4 to 22.5      4.5 to 5.1
+VG within 10 uV, us                       18.9 to 26.5      15.7 to 23.6      4.1 to 6.1
+BIAS_OK, us from EN                       12.3 to 17.4
+MN1 at BIAS_OK, of final                  1.00 to 1.01      1.01              0.95 to 0.97
+VDD - VREF at BIAS_OK, V                                    1.01 to 1.08      0.57 to 0.61
+Falling edges of BIAS_OK                  0                 0                 0
+========================================= ================= ================= =================
+
+Start-up device
+~~~~~~~~~~~~~~~
+
+With the start-up fault applied to a copy of the netlist (``tests/faults/startup_open.patch``,
+MSK's drain on a net of its own), ``bias_startup.spice`` run to 600 us left MN1 at 4 aA
+(tt), 0.07 aA (ss) and 4 aA (ff), the supply at 0.005, 0.001 and 0.16 nA, and BIAS_OK low
 throughout, so the multiplier needs its start-up device at every corner.
 
-BIAS_OK against a slow supply
------------------------------
+Whole chain
+~~~~~~~~~~~
 
-``bench/block/bias_ramp.spice`` ramps VDD from 0 to the corner's supply in 1 ms with EN
-tied to VDD. BIAS_OK is taken as high once it exceeds half the supply, above 0.8 V of
-supply.
+``signoff sim signoff/lesvane.toml idle --corner tt_025C_1v80 --samples 30`` (VDD ramps in
+10 us with EN tied high): wake_count 0 in all 30 samples, watched_us 223 to 227 (OTA_RST
+falls 73 to 77 us after the ramp starts), excursion_mv at most 1.42.
 
-============== ================= ==================== ========================
-Corner         VDD at BIAS_OK V  VDD - VREF then V    MN1, fraction of final
-============== ================= ==================== ========================
-tt_025C_1v80   0.95              0.48                 0.027
-ss_n20C_1v62   1.06              0.50                 0.060
-ff_085C_1v98   0.81              0.44                 0.013
-============== ================= ==================== ========================
+``signoff sim signoff/lesvane.toml startup``:
 
-This does not meet the requirement. BIAS_OK must stay low until the reference exceeds
-half its design value and the supply gives the OTA at least 0.8 V above VREF, and here it
-rises with a few percent of the current and about 0.45 V of headroom. Two causes were
-found:
+============== ============== ============== ============================================
+Corner         bias_start_us  ota_settle_us  Note
+============== ============== ============== ============================================
+tt_025C_1v80   15.4           65.0
+ss_n20C_1v62   18.2           69.0
+ff_085C_1v98   not measured   not measured   the deck stops at 0.5 us with "timestep too
+                                             small" on its node MONITOR, with this netlist
+                                             and with the previous one
+============== ============== ============== ============================================
 
-- The sense node compares a mirrored current with another mirrored current, 2 to 1, so
-  the comparison holds at any current once the loop has left its zero state. It has no
-  fixed current to compare against, and the start-up latch releases as soon as VBN beats
-  its weak pull-up, which at low supply is almost at once.
-- At the low currents of a slow ramp the lvt replica conducts with a few hundred mV, far
-  less than the OTA needs.
-
-The intended fix, not yet built, is a sink whose current grows more slowly than the
-reference (a degenerated replica of MN2, or a device gated from a stacked-diode node), so
-that the node flips near half the design current, and a replica device sized so that it
-needs the OTA's full 0.8 V at the design current. Until then the qualifier can be
-released early on a slow supply ramp.
+At ff the previous form of the startup deck, which reads the probe current without a
+filter, gave bias_start_us 93.0 and ota_settle_us 68.0 with this netlist. Its
+bias_start_us there is set by a short step of the bias current about 25 us after
+OTA_RST falls, when the fast phase ends, and not by the start-up.
 
 Design failures
 ---------------
 
-- With 2 pF on VREF the settling at ss_n20C_1v62 was 45.9 us, just over the 45 us limit,
-  because the capacitor sits inside the multiplier's loop on the MN1 branch. A 1 pF
-  capacitor brought it to 29.7 us and also shortened the current's settling.
-- The BIAS_OK sense node floated at low supply when neither its source nor its sink
-  conducted, and the buffer output followed whatever it drifted to. MOH, gated by the
-  start-up latch, now holds it low until the latch releases. The remaining failure is the
-  one in the previous section.
+- In the idle chain run, mismatch sample 5 at tt and three more of 30 released the OTA
+  before the bias was up, and the OTA railed. VREF sat on the MN1 branch. At enable
+  the OTA's tail node jumps and its input pair couples VREF up to 1.1 V, and VS_REF,
+  which floats while VG is low, follows through Cin. When VBN_DET came up, the detector
+  tails (1.5 uA) pulled VS_REF down and took VREF with it through Cin. That starved MN1,
+  and the multiplier fell to about 1 nA and took until about 70 us to return. VREF now
+  has its own branch and the loop nodes carry gates only. A chain run with seed 5 (its
+  draws differ, since the netlist changed) then kept VBN within 25 mV of its final value
+  from 8 us on, while VREF was dragged from 1.06 V down to 0.52 V and back.
+- BIAS_OK compared a mirrored copy of MN1 with a copy of MN2 units carrying their share
+  of R1, close to the multiplier's own comparison. In the chain it rose during the
+  overshoot after the kick and stayed high when the current collapsed, because at about
+  1 nA its sink could not discharge the node. Its sink now has 3.6 Mohm of degeneration,
+  and its pull-up needs VG (through VBN_DET) and VREF (through MOR) to be up.
+- The replica device sized at the OTA's own density (W=4.2 L=4) let BIAS_OK rise at
+  VDD - VREF = 0.50 V at tt on the 1 ms ramp, and its gate charge put a 30 mV step on
+  VREF when the node flipped. At W=0.42 L=4 it needs 0.59 V at tt and 0.74 V at ss, and
+  the step is 4.7 mV (tt).
+- A hysteresis pull-up of W=1 L=16 on VBP put an 11 mV step on VBP when BIAS_OK rose, and
+  MN1 left its 5% band for a moment (settling read 15 to 19 us). With W=0.42 L=2 the
+  step on VBP is 1.1 mV and MN1 moves by 1.8% (tt).
+- With VREF on its own 250 nA branch, the OTA's coupling at enable dragged VREF to
+  -0.1 V at ff_085C_1v98 in the chain, and it took until about 50 us to recover, which
+  delayed BIAS_OK and the release (ota_settle_us 82). MVC now catches VREF one threshold
+  below VG, and ota_settle_us became 68.
+- With 2 pF on VREF the settling at ss_n20C_1v62 was 45.9 us while VREF sat inside the
+  loop. With VREF out of the loop, 1 pF is kept for filtering.
+- The sense node floated at low supply when neither side conducted. MOH, gated by the
+  start-up latch, holds it low until the latch releases.
 
-What was not run: noise on VG and VREF (``.noise``), mismatch of VREF and of the line
-currents, a supply ramp with EN toggling, and the block inside the full chain.
+Not run
+-------
+
+- The startup chain deck at ff_085C_1v98 in its present form (see above).
+- The flip point of BIAS_OK in current alone, with VG and VDD already up.
+- Noise on VG and VREF (``.noise``), a supply ramp with EN toggling, and the chain at ss
+  and ff with mismatch.
+- The 1 ms chain deck (``idle_slow_ramp``).

@@ -292,6 +292,7 @@ Not run
 - The bias stub holds 250 nA per unit at every corner. The -40% and +40% cases
   were not run.
 - The release and OTA_FAST steps and the drift were run without mismatch.
-- The offset of the chain with the default gmin is open. Either the
-  configuration's ngspice options get ``gmin=1e-15``, or the replica is redone
-  so that the pseudo-resistor wells can sit on VREF.
+- The sign-off configuration sets ``gmin=1e-14``. With it the 30 samples of
+  ``bench/block/ota_offset.spice`` gave 0.65 mV of output offset sigma (range
+  -1.57 to 1.05 mV); ngspice's default of 1e-12 gives 5.3 mV (see the design
+  notes).
