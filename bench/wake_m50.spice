@@ -1,5 +1,5 @@
 wake_m50: WAKE delay from a -50 dBm burst
-.param ripple=0 pdbm=-50 supply_start=1 t_ramp=1n t_en=1u t_en_rise=5n t_burst=101u burst_len=35u
+.param ripple=0 pdbm=-50 supply_start=0 t_ramp=10u t_en=0 t_en_rise=10u t_burst=120u burst_len=35u
 .include bench/chain.spice
 XRF RFP RFN VG front_end pdbm={pdbm} ton={t_burst} toff={t_burst + burst_len}
 
@@ -8,15 +8,16 @@ set num_threads=1
 save v(VDD) v(WAKE)
 * The run stops when WAKE rises, which saves the rest of the burst.
 stop when v(WAKE) gt 0.9
-tran 20n 136u
+tran 20n 155u
 
 * WAKE DELAY
-* WAKE is counted from the EN edge, so a WAKE before the burst at
-* 101 us gives a negative delay, and no WAKE gives the 35 us window watched.
-meas tran supply avg v(VDD) from=91u to=101u
+* EN rises with the supply, and WAKE is counted from the first supply edge, so
+* a WAKE before the burst at 120 us gives a negative delay, and no WAKE gives the
+* 35 us window watched.
+meas tran supply avg v(VDD) from=110u to=120u
 let low = v(WAKE) lt supply/2
 let first = vecmin(time + low)
-let wake_delay_us = (first - 101e-6)*1e6
+let wake_delay_us = (first - 120e-6)*1e6
 if first gt 1
   let wake_delay_us = 35
 end

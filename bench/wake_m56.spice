@@ -1,32 +1,33 @@
 wake_m56: WAKE delay from a -56 dBm burst
-.param ripple=0 pdbm=-56 supply_start=1 t_ramp=1n t_en=1u t_en_rise=5n t_burst=101u burst_len=35u
+.param ripple=0 pdbm=-56 supply_start=0 t_ramp=10u t_en=0 t_en_rise=10u t_burst=120u burst_len=35u
 .include bench/chain.spice
 XRF RFP RFN VG front_end pdbm={pdbm} ton={t_burst} toff={t_burst + burst_len}
 
 .control
 set num_threads=1
-save v(VDD) v(WAKE) v(XMACRO.OUT)
+save v(VDD) v(WAKE) v(XMACRO.OUT) v(COMP)
 * The run stops when WAKE rises, which saves the rest of the burst.
 stop when v(WAKE) gt 0.9
-tran 20n 136u
+tran 20n 155u
 
 * WAKE DELAY
-* WAKE is counted from the EN edge, so a WAKE before the burst at
-* 101 us gives a negative delay, and no WAKE gives the 35 us window watched.
-meas tran supply avg v(VDD) from=91u to=101u
+* EN rises with the supply, and WAKE is counted from the first supply edge, so
+* a WAKE before the burst at 120 us gives a negative delay, and no WAKE gives the
+* 35 us window watched.
+meas tran supply avg v(VDD) from=110u to=120u
 let low = v(WAKE) lt supply/2
 let first = vecmin(time + low)
-let wake_delay_us = (first - 101e-6)*1e6
+let wake_delay_us = (first - 120e-6)*1e6
 if first gt 1
   let wake_delay_us = 35
 end
 echo "wake_delay_us = $&wake_delay_us"
 
 * BASEBAND
-meas tran rest avg v(XMACRO.OUT) from=91u to=101u
-meas tran lowest min v(XMACRO.OUT) from=101u
+meas tran rest avg v(XMACRO.OUT) from=110u to=120u
+meas tran lowest min v(XMACRO.OUT) from=120u
 let baseband_mv = (rest - lowest)*1e3
 echo "baseband_mv = $&baseband_mv"
-wrdata wake_m56.csv v(XMACRO.OUT) v(WAKE)
+wrdata wake_m56.csv v(XMACRO.OUT) v(COMP) v(WAKE)
 .endc
 .end

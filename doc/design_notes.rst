@@ -84,8 +84,11 @@ Noise
 -----
 
 ``bench/noise.spice`` estimates the output noise of the released chain from
-``.noise``, 0.1 to 100 kHz, at 3.0 mV rms at tt (detector about 2.7 mV, OTA about
-1.0 mV). The plan's budget is 1.5 mV. This is open and listed in
+``.noise``, 0.1 to 100 kHz, at 3.1 mV rms at tt (``signoff sim
+signoff/lesvane.toml noise --corner tt_025C_1v80``, schematic). The block decks
+put about 2.7 mV of it on the detector (``bench/block/detector_noise.spice``)
+and 1.0 mV on the OTA (``bench/block/ota_noise.spice``). The plan's budget is
+1.5 mV. This is open and listed in
 ``signoff/pending``: the detector's tails are the likely main source, which has
 not been confirmed.
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots OUT and WAKE of a wake_m56 run from the columns that its deck writes."""
+"""Plots OUT, COMP and WAKE of a wake_m56 run from the columns that its deck writes."""
 
 import sys
 
@@ -15,13 +15,15 @@ def main(source, target):
         data = np.loadtxt(source)
     except (OSError, ValueError) as error:
         sys.exit(f"plot_wake: cannot read {source}: {error}")
-    if data.ndim != 2 or data.shape[1] < 4:
-        sys.exit(f"plot_wake: {source} does not hold the time, OUT and WAKE columns of wake_m56")
+    if data.ndim != 2 or data.shape[1] != 6:
+        sys.exit(f"plot_wake: {source} does not hold the OUT, COMP and WAKE columns of wake_m56")
     time_us = data[:, 0] * 1e6
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=80)
+    figure, (upper, middle, lower) = plt.subplots(3, 1, sharex=True, figsize=(6, 5), dpi=80)
     upper.plot(time_us, data[:, 1] * 1e3)
     upper.set_ylabel("OUT (mV)")
-    lower.plot(time_us, data[:, 3])
+    middle.plot(time_us, data[:, 3])
+    middle.set_ylabel("COMP (V)")
+    lower.plot(time_us, data[:, 5])
     lower.set_ylabel("WAKE (V)")
     lower.set_xlabel("time (us)")
     upper.set_title("wake_m56, tt_025C_1v80, schematic")

@@ -75,7 +75,7 @@ Results
 -------
 
 All figures are from the schematic (no layout exists for this block). The block decks
-run through ``bench/block/bias_run.sh``, which sets the corner's models, temperature and
+run through ``bench/block/run_deck.sh``, which sets the corner's models, temperature and
 supply, or the ``tt_mm`` section with seeds 1 to 30. They use ``reltol=1e-4`` and
 ``gmin=1e-15``, as the sign-off configuration does. The lines are loaded with 1 pF on VG,
 0.5 pF on VREF, 0.2 pF on VBN, 0.3 pF on VBP and 0.1 pF on VBN_DET, and BIAS_OK drives a

@@ -47,7 +47,7 @@ Results
 -------
 
 All figures below are from the schematic (no layout exists for this block). The decks
-are in ``bench/block/`` and were run with ``bench/block/comparator_run.sh``, which writes
+are in ``bench/block/`` and were run with ``bench/block/run_deck.sh``, which writes
 the corner's model section, temperature and supply into a copy of each deck. COMP drives
 a kit ``inv_1`` in every deck, and both inputs are fed through 10 kohm.
 

@@ -1,7 +1,6 @@
 #!/bin/bash
-# Runs one bias deck at the project corners, or at tt_mm seeds 1 to 30.
-# Usage: bench/block/bias_run.sh DECK [corners|mismatch] [RUN_DIR]; SEEDS="1 2" limits a mismatch run
 set -euo pipefail
+[ $# -ge 1 ] || { echo 'usage: run_deck.sh DECK [corners|mismatch] [RUN_DIR]; SEEDS="1 2" limits a mismatch run' >&2; exit 2; }
 
 deck=$(realpath "$1")
 mode=${2:-corners}
