@@ -6,8 +6,9 @@ XRF RFP RFN VG front_end pdbm={pdbm} ton={t_burst} toff={t_burst + burst_len}
 .control
 set num_threads=1
 save v(VDD) v(WAKE)
-* The run stops when WAKE rises, which saves the rest of the burst.
-stop when v(WAKE) gt 0.9
+* The run stops once WAKE passes 1.45 V, which is above half of every corner's
+* supply and below the lowest one, and so saves the rest of the burst.
+stop when v(WAKE) gt 1.45
 tran 20n 155u
 
 * WAKE DELAY
@@ -18,7 +19,7 @@ meas tran supply avg v(VDD) from=110u to=120u
 let low = v(WAKE) lt supply/2
 let first = vecmin(time + low)
 let wake_delay_us = (first - 120e-6)*1e6
-if first gt 1
+if first ge 1
   let wake_delay_us = 35
 end
 echo "wake_delay_us = $&wake_delay_us"

@@ -140,7 +140,19 @@ failures met inside a single block.
   at tt. The probe current now passes a 0.5 us first-order filter in the
   testbench, and the figure reads 15.5 us.
 - **RF testbenches too slow to run.** The front end's tank rang after every
-  start-up edge, as above. The RF testbenches now start with VDD up and count
-  from the EN edge, and the testbenches without RF use the silent front end.
+  start-up edge, as above, and the testbenches without RF now use the silent
+  front end. Within the burst the truncation-error control takes about 45 ps
+  steps, and one microsecond of burst costs about 45 s of one core, so the
+  -56 and -50 dBm testbenches stop when WAKE rises and the RF testbenches get
+  60 minutes each.
+- **ngspice stopped at the EN edge at ff.** With VDD already up and EN rising,
+  ngspice stopped 34 ns after the edge with a time step too small on VDD at
+  ff_085C_1v98, whenever an XSPICE element was in the circuit (the qualifier's
+  bridges, or plain digital buffers in their place); the same chain without
+  them ran. Moving the edge, slowing it, damping the supply, Gear integration
+  and other shunt values did not help, and the cause is not found. The RF
+  testbenches now raise EN with the supply over 10 us, as ``idle`` does, and
+  count WAKE from the first supply edge, which the specification allows; they
+  then run at every corner.
 - **d_cosim stopped on a time reversal.** As above; fixed by the 1 ns
   precision.
