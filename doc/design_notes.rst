@@ -156,3 +156,10 @@ failures met inside a single block.
   then run at every corner.
 - **d_cosim stopped on a time reversal.** As above; fixed by the 1 ns
   precision.
+- **The wake testbenches misread WAKE at ff.** The run stopped when WAKE passed
+  0.9 V, but the delay was read where WAKE passes half the supply, 0.99 V at
+  ff_085C_1v98, which it had not reached, and a missing WAKE was caught only
+  above one second, so the figure read 999880 us. The run now stops at 1.45 V,
+  and a WAKE that never comes reads the 35 us window. The two rows at ff were
+  run again alone (``signoff sim signoff/lesvane.toml wake_m56 --corner
+  ff_085C_1v98``, and the same for wake_m50): 19.0 us and 12.0 us.

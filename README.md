@@ -18,7 +18,37 @@ kit's devices; the qualifier is synthesised to sky130_fd_sc_hd cells.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one whole run of `signoff run signoff/lesvane.toml`
+(the `make test` of a fresh clone), on the schematic with junction areas and
+estimated wire loads; nothing is extracted yet. The -56 and -50 dBm rows at
+ff_085C_1v98 were run again alone with `signoff sim` after their testbenches
+stopped too early at that corner, as noted. Rows whose parts are not built yet
+are unmet and listed in `signoff/pending`.
+
+| Row | Limit | Result at tt / ss / ff | Status |
+|---|---|---|---|
+| wake_m56_typ: WAKE after a -56 dBm burst, tt | at most 30 us | 16.0 us | met, schematic |
+| wake_m56_all: the same at every corner (stretch) | at most 30 us | 16.0 / 15.0 / 19.0 us (ff from `signoff sim`) | met, schematic |
+| wake_m50: WAKE after a -50 dBm burst | at most 30 us | 12.0 / 11.0 / 12.0 us (ff from `signoff sim`) | met, schematic |
+| burst_m70: WAKE pulses over a -70 dBm burst | 0 | 0 / 0 / 0 | met, schematic |
+| idle: WAKE pulses from power-up with no input, 30 mismatch samples a corner | 0 | 0 in all 90 runs | met, schematic |
+| ripple: 50 mV peak of 100 kHz on VDD, no input (stretch) | 0 | 0 | met, schematic |
+| offset_sigma: swing from OUT at rest to the trip, 30 samples | sigma at most 2.5 mV | 1.49 mV (mean 21.8 mV) | met, schematic |
+| threshold_3sigma: wake threshold spread, from the model | within 4 dB | not built | unmet, pending |
+| listen_current | at most 20 uA | 9.75 uA | met, schematic |
+| down_current, CLK running | at most 200 nA | 22.2 nA | met, schematic |
+| bias_start: bias within 5% of its started current | at most 100 us | 15.4 / 18.2 / 19.1 us | met, schematic |
+| ota_settle: OUT within 2 mV of its DC rest | at most 100 us | 65.0 / 69.0 / 68.0 us | met, schematic |
+| ota_phase_margin, lesser of both loops | at least 60 deg | 87.4 / 88.0 / 86.1 deg | met, schematic |
+| model_agreement | at most 15% | not built | unmet, pending |
+| qualifier bench, reset test, routing, derate and four slacks | see the limits | not built | unmet, pending |
+| idle_slow_ramp: as idle, with a 1 ms supply ramp (project row) | 0 | IDLE_SLOW_RAMP | SLOW_RAMP_STATUS |
+
+Other figures of the same run: the baseband swing at OUT is 35.5 mV at -56 dBm
+(tt), and 1.46 / 1.72 / 1.19 mV at -70 dBm. The OTA's high-pass corner is
+974 / 652 / 1478 Hz and its low-pass corner 21.3 / 17.3 / 26.2 kHz. The output
+noise from `.noise`, an estimate, is 3.1 mV rms at tt, against a planned
+1.5 mV; this is open in `signoff/pending`.
 
 ## Ports
 
