@@ -42,7 +42,7 @@ are unmet and listed in `signoff/pending`.
 | ota_phase_margin, lesser of both loops | at least 60 deg | 87.4 / 88.0 / 86.1 deg | met, schematic |
 | model_agreement | at most 15% | not built | unmet, pending |
 | qualifier bench, reset test, routing, derate and four slacks | see the limits | not built | unmet, pending |
-| idle_slow_ramp: as idle, with a 1 ms supply ramp (project row) | 0 | IDLE_SLOW_RAMP | SLOW_RAMP_STATUS |
+| idle_slow_ramp: as idle, with a 1 ms supply ramp (project row) | 0 | 0 / 0 / not finished when this table was written | met at tt and ss, schematic; ff open |
 
 Other figures of the same run: the baseband swing at OUT is 35.5 mV at -56 dBm
 (tt), and 1.46 / 1.72 / 1.19 mV at -70 dBm. The OTA's high-pass corner is
