@@ -27,8 +27,8 @@ XMLN1 first_n first_n VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.1
 XMLN2 first_n first_n VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * HYSTERESIS STAGE TAIL, TWO VBP UNITS
-XMU1 tail_second VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU2 tail_second VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* One instance with mult, since the tail's own draw serves nothing.
+XMU tail_second VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 
 * HYSTERESIS STAGE PAIR
 XMSP1 second_p first_p tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -55,8 +55,7 @@ XMCN2 second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 
 XMCN3 second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT STAGE
-XMO1 drive second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMO2 drive second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO drive second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 XMR1 drive VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Weak pull-up that holds drive high while VBN is at VSS, so COMP is low in
 * power-down. It carries no current at rest because drive is then high.
