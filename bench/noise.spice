@@ -25,8 +25,11 @@ XLOADOK BIAS_OK 0 0 VDD VDD BIAS_OK_N sky130_fd_sc_hd__inv_1
 set num_threads=1
 * ngspice devices are silent in transient, so this figure is a small-signal
 * estimate around the released operating point, 0.1 to 100 kHz.
-noise v(XMACRO.OUT) VSUPPLY dec 20 100 100k
+* The points-per-summary argument adds each device's integrated contribution to
+* the noise2 plot, which is written beside the run for the split by device.
+noise v(XMACRO.OUT) VSUPPLY dec 20 100 100k 1
 setplot noise2
+print all > noise_split.txt
 let out_noise_mv = onoise_total*1e3
 echo "out_noise_mv = $&out_noise_mv"
 .endc

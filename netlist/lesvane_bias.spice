@@ -50,7 +50,7 @@ XMSE kick EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd
 * plus its tail's headroom over corners.
 XMP3 VG VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGR VG VG VBN_DET VBN_DET sky130_fd_pr__nfet_01v8_lvt W=5 L=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMGD VBN_DET VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGD VBN_DET VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCVG VG VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * POWER-DOWN
@@ -60,17 +60,10 @@ XMDP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=
 XMDQ ok_sense en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIAS_OK SOURCE
-* An eighth of the VBN_DET current from eight tail units in series, which flows only
-* once VG has charged, through a cascode on VREF, which passes it only once VREF is
-* near its working level.
-XMOC1 ok_foot VBN_DET ok_stack1 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOC2 ok_stack1 VBN_DET ok_stack2 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOC3 ok_stack2 VBN_DET ok_stack3 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOC4 ok_stack3 VBN_DET ok_stack4 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOC5 ok_stack4 VBN_DET ok_stack5 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOC6 ok_stack5 VBN_DET ok_stack6 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOC7 ok_stack6 VBN_DET ok_stack7 VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOC8 ok_stack7 VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* An eighth of the VBN_DET current, which flows only once VG has charged, through a
+* cascode on VREF, which passes it only once VREF is near its working level.
+XMOC1 ok_foot VBN_DET ok_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOC2 ok_stack VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOR ok_mirror VREF ok_foot VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOD ok_mirror ok_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -21,11 +21,12 @@ XRN2 VDD VG VS_REF VS_REF sky130_fd_pr__nfet_01v8_lvt W=5 L=0.25 ad=1.45 as=1.45
 XRN3 VDD VG VS_REF VS_REF sky130_fd_pr__nfet_01v8_lvt W=5 L=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * TAILS
-* Six VBN_DET units a side, one instance each with mult because the tails' own draws
-* only move the DC between VS_SIG and VS_REF, which the amplifier blocks. L=20, the
-* longest binned length, keeps their flicker current small against the pair's gm.
-XTS VS_SIG VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6
-XTR VS_REF VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6
+* Six units a side at the W/L of the VBN_DET unit, one instance each with mult because
+* the tails' own draws only move the DC between VS_SIG and VS_REF, which the amplifier
+* blocks. L=20, the longest binned length, keeps their flicker current small against
+* the pair's gm.
+XTS VS_SIG VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=6 m=6
+XTR VS_REF VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=6 m=6
 
 * WIRE ESTIMATES
 * The p-well to deep n-well junctions extract as capacitance only, so they are left
