@@ -6,7 +6,8 @@ XRF RFP RFN VG front_end pdbm={pdbm} ton={t_burst} toff={t_burst + burst_len}
 .control
 set num_threads=1
 save v(VDD) v(WAKE) v(XMACRO.OUT)
-tran 20n 190u
+* A 200 ns step ceiling; clock edges and the carrier set shorter steps where needed.
+tran 20n 190u 0 200n
 
 * WAKE PULSES
 * EN rises with the supply. WAKE is counted from the first supply edge to 35 us

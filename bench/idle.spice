@@ -6,7 +6,8 @@ XRF RFP RFN VG front_end_silent
 .control
 set num_threads=1
 save v(VDD) v(WAKE) v(OTA_RST) v(OTA_FAST) v(XMACRO.OUT) v(XMACRO.VREF)
-tran 20n 300u
+* A 200 ns step ceiling; clock edges and the carrier set shorter steps where needed.
+tran 20n 300u 0 200n
 
 * WAKE PULSES
 * EN rises with the supply. WAKE is counted from the first supply edge; a run

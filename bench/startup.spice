@@ -56,7 +56,8 @@ XLOADOK_TWIN BIAS_OK_TWIN 0 0 VDD VDD BIAS_OK_N_TWIN sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(MONITOR_FILTERED) i(VPROBE_TWIN) v(OUT) v(OUT_TWIN) v(OTA_RST) v(VDD)
-tran 20n 150u
+* A 200 ns step ceiling; clock edges and the carrier set shorter steps where needed.
+tran 20n 150u 0 200n
 
 * BIAS START
 * The last time the filtered bias current was more than 5% from the twin's,

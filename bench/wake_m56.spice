@@ -9,7 +9,8 @@ save v(VDD) v(WAKE) v(XMACRO.OUT) v(COMP)
 * The run stops once WAKE passes 1.45 V, which is above half of every corner's
 * supply and below the lowest one, and so saves the rest of the burst.
 stop when v(WAKE) gt 1.45
-tran 20n 155u
+* A 200 ns step ceiling; clock edges and the carrier set shorter steps where needed.
+tran 20n 155u 0 200n
 
 * WAKE DELAY
 * EN rises with the supply, and WAKE is counted from the first supply edge, so
