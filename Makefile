@@ -1,13 +1,14 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 QUALIFIER := build/qualifier
 QUALIFIER_PORTS := VDD VSS clk en bias_ok comp ota_rst ota_fast wake
 CORNER ?= tt_025C_1v80
 
-.PHONY: all lint unit signoff test demo pending clean
+.PHONY: all layout lint unit signoff test demo pending clean
 
-all: $(QUALIFIER)/lesvane_qualifier.spice $(QUALIFIER)/qualifier_cosim.vvp
+all: $(QUALIFIER)/lesvane_qualifier.spice $(QUALIFIER)/qualifier_cosim.vvp layout
 
 # QUALIFIER
 $(QUALIFIER)/lesvane_qualifier.json: rtl/lesvane_qualifier.sv flow/synth.tcl
@@ -21,6 +22,11 @@ $(QUALIFIER)/lesvane_qualifier.spice: $(QUALIFIER)/lesvane_qualifier.json flow/n
 $(QUALIFIER)/qualifier_cosim.vvp: tb/dlclkp_model.sv tb/qualifier_cosim.sv rtl/lesvane_qualifier.sv
 	mkdir -p $(QUALIFIER)
 	iverilog -g2012 -s qualifier_cosim -o $@ $^
+
+# LAYOUT
+# The script takes under a second, so it always runs.
+layout:
+	$(PYTHON_EXE) layout/lesvane_detector.py build/layout/lesvane_detector.gds
 
 lint:
 	verilator --lint-only -Wall -Wno-TIMESCALEMOD --top-module lesvane_qualifier \

@@ -27,12 +27,4 @@ XRN3 VDD VG VS_REF VS_REF sky130_fd_pr__nfet_01v8_lvt W=5 L=0.25 ad=1.45 as=1.45
 XTS VS_SIG VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6
 XTR VS_REF VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6
 
-* WIRE ESTIMATES
-* The p-well to deep n-well junctions extract as capacitance only, so they are left
-* to the extracted netlist.
-CWSIG VS_SIG VSS 5f   $ wire estimate
-CWREF VS_REF VSS 5f   $ wire estimate
-CWVG VG VSS 3f        $ wire estimate, dummy gate line
-CWRFP RFP VSS 5f      $ wire estimate, sense gate line
-CWRFN RFN VSS 5f      $ wire estimate, sense gate line
 .ends

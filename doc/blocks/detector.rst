@@ -226,3 +226,119 @@ Problems met
 - With the pair at L=0.5 the response at tt was 0.389 mV, just under 0.39 mV, because the kit's slope factor at this current density is 1.7 rather than 1.4. Shorter fingers (L=0.25) give both a lower n and a smaller gate, and raise the response to 0.428 mV.
 - Early runs left the step to the error control with the default reltol, and read a quarter of the real response. RF benches now set a 50 ps maximum step.
 - The unit device sweep could not take the curvature of Id at ss_n20C_1v62, because the derivative of the drain current rounds to zero near Vgs = 0. The sweep now starts at 0.1 V.
+
+Layout
+------
+
+``layout/lesvane_detector.py`` draws the core with klayout.db, and ``make layout`` writes it to ``build/layout/lesvane_detector.gds``. ``layout/plot_layout.py`` makes the plot below from that file.
+
+.. image:: ../detector_layout.png
+   :width: 60%
+
+The core is drawn flat in one cell, with every port labelled on metal. Now that it is drawn, the schematic leaf no longer carries the wire-estimate capacitors, and the extracted netlist takes their place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Where it is labelled
+   * - VDD, VS_SIG, VS_REF
+     - metal 2 buses under the island row
+   * - RFP, VG, RFN
+     - metal 2 gate lines over the island row
+   * - VBN_DET
+     - metal 1 contact column at the left end of the tails' gate sheet
+   * - VSS
+     - metal 1 of the guard ring
+
+Floorplan
+~~~~~~~~~
+
+The twelve low-threshold fingers sit in four p-well islands in one row inside one deep n-well on VDD. From left to right the islands hold the sense pair, the dummy pair, the dummy pair and the sense pair. N-well stripes 1 um wide separate the islands, and an n-tap column in each stripe ties the deep n-well and its n-well ring to VDD.
+
+- Each island holds five fingers on one diffusion: an end dummy, three fingers and an end dummy. The left sense island is RFP, RFN, RFP and the right one RFN, RFP, RFN. Both dummy islands have all three fingers on VG.
+- The right half of the row mirrors the left, so the gate-area centroids of both pairs fall on the row's centre, (12.85, 2.50) um, 0 nm apart (``layout/gate_centroids.py build/layout/lesvane_detector.gds``). ``tests/test_layout_detector.py`` fails if they drift more than 5 nm apart.
+- An end dummy has its gate tied in li to its outer diffusion, so its gate, source and drain are one net (VDD at one end of an island, the island's source at the other) and LVS drops it.
+- A p-tap column on each side of an island, 0.4 um from the diffusion, is strapped in metal 1 to that pair's source bus, so each p-well sits on VS_SIG or VS_REF. At 0.4 um Magic sees the island's p-well as one piece.
+- Source and drain contacts cover only the lower 2 um of each 5 um finger. At 250 nA a finger the diffusion's resistance does not matter, and the straps then stay clear of the upper part of the gates, which takes about 0.25 fF off each RF line.
+- The gates are contacted above the diffusion and rise in metal 1 to three metal 2 lines: RFP nearest the islands, then VG, then RFN, 1.5 um apart. VG runs the full length between the two RF lines, so RFP and RFN couple to VG rather than to each other. Coupling between the RF lines loads each of them twice over, because they swing in antiphase.
+- Sources, drains and well ties drop in metal 1 to three metal 2 buses under the row (VDD, VS_SIG, VS_REF).
+
+The tails stand in one row under the deep n-well, in the plain substrate. The twelve W=1 L=20 units run in the order A B B A A B B A A B B A, where A drains to VS_SIG and B to VS_REF, with an end dummy unit at each end. One poly sheet covers the twelve gates and is contacted at both ends. The end dummies have poly of their own, tied in li to both of their diffusions and through the source strap to VSS. The tail drains land on two buses of their own (VS_REF and VS_SIG), which are joined to the island buses at both ends, so no tail strap lands beside an island strap.
+
+A p+ substrate ring on VSS, in tap, li and metal 1, closes the core. A p-tap bar crosses the ring between the deep n-well and the tails and keeps every tail within the 15 um latch-up distance of a tap. It is tied in li only, because the tail drain straps cross it in metal 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+   * - core, to the guard ring's implant
+     - 34.2 by 40.3 um, 1377 um2
+   * - deep n-well
+     - 30.1 by 8.7 um
+   * - one island
+     - 6.2 by 6.5 um
+   * - tail row
+     - 28 by 21 um
+
+The tail row, with its L=20 gates, is the largest part of the core. The core area is the lesvane_detector.area_um2 figure of the whole run below, and the other sizes are measured on the GDS.
+
+Extracted wiring capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's extraction (capacitance only) from ``signoff extract signoff/lesvane_detector.toml lesvane_detector`` gives the wiring capacitance below. Gate, overlap and junction capacitance of the devices stays in their models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - Largest parts
+   * - RFP
+     - 3.86 fF
+     - VG 1.13, VDD 0.83, RFN 0.69, VS_SIG 0.68 fF
+   * - RFN
+     - 4.51 fF
+     - VSS 1.86, VG 0.97, RFP 0.69, VS_SIG 0.51 fF
+   * - VS_SIG
+     - 31.6 fF
+     - VDD 19.1 (mostly the p-well to deep n-well junction), VS_REF 7.2, VSS 3.4 fF
+   * - VS_REF
+     - 28.1 fF
+     - VDD 17.2, VS_SIG 7.2, VSS 2.2 fF
+
+RFN carries 0.65 fF more than RFP, because its line lies over the substrate beyond the n-well ring and its gate risers are longer. In antiphase drive each RF line sees about 4.5 to 5.2 fF.
+
+Sign-off of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/lesvane_detector.toml`` is a configuration of kind analog on this cell alone, with the three project corners. Its bench, ``bench/detector_core.spice``, drives the extracted core through the front end at -56 dBm, with the burst from 1.5 to 5 us. VG and VBN_DET come from the bias block itself, which the deck includes with EN high through 10 kohm. The bias block starts in the operating point (VG is 1.192 V at tt). Each VS node is loaded by 5 pF of MIM to a shared node, which 100 pF of MIM holds quiet. The maximum step is 50 ps over the whole run, and the deck prints the mean of VS_SIG - VS_REF over the last microsecond of the burst less its mean over the microsecond before the burst.
+
+The figures below come from one whole run of ``signoff run signoff/lesvane_detector.toml -j 2``, on the extracted layout. It ended in SIGNOFF PASS after 2 min 43 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (KLayout deck and Magic's full rules)
+     - no violation
+   * - LVS
+     - match, with the eight end fingers and two end tails dropped as shorted dummies
+   * - core_m56 at tt_025C_1v80 (at least 0.39 mV)
+     - 0.408 mV, met
+   * - core_m56_corners at ss_n20C_1v62 (stretch)
+     - 0.474 mV
+   * - core_m56_corners at ff_085C_1v98 (stretch)
+     - 0.338 mV, below 0.39 mV
+   * - planted fault ``tests/faults/sense_source_on_ref.patch``
+     - caught by LVS
+
+The same bench on the schematic (``signoff sim signoff/lesvane_detector.toml core --corner NAME --samples 0 --schematic``) gives 0.439, 0.510 and 0.366 mV at tt, ss and ff. Extraction therefore costs 7% of the response at tt. The loss is the load on the RF lines, which detunes the match. Signoff's schematic deck at tt, with 4.55 fF from RFP and 5.2 fF from RFN to VSS added by hand (``ngspice -b run.sp``), gives 0.408 mV as well. The front end's shunt inductors are still the ones tuned on the schematic, and retuning them once at tt on the extracted core should win back part of the loss. Each corner takes about 75 s of analysis on one thread.
+
+Problems met in layout
+~~~~~~~~~~~~~~~~~~~~~~
+
+- The first DRC run failed via.1a_b where a tail drain strap and a dummy island's p-tap strap landed 5 nm apart on the VS_REF bus, and LU.2 for the middle tails, which lay 15.5 um from the ring. The tails now have buses of their own, joined to the island buses at the ends, and the p-tap bar crosses the ring over the tails.
+- The first extraction, with VG nearest the islands and the RF lines side by side 0.4 um apart, gave 2.4 fF from RFP to RFN and about 7.5 fF a line in antiphase drive. With VG between the RF lines, that coupling is 0.69 fF.
