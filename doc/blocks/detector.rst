@@ -315,7 +315,7 @@ Sign-off of the drawn core
 
 ``signoff/lesvane_detector.toml`` is a configuration of kind analog on this cell alone, with the three project corners. Its bench, ``bench/detector_core.spice``, drives the extracted core through the front end at -56 dBm, with the burst from 1.5 to 5 us. VG and VBN_DET come from the bias block itself, which the deck includes with EN high through 10 kohm. The bias block starts in the operating point (VG is 1.192 V at tt). Each VS node is loaded by 5 pF of MIM to a shared node, which 100 pF of MIM holds quiet. The maximum step is 50 ps over the whole run, and the deck prints the mean of VS_SIG - VS_REF over the last microsecond of the burst less its mean over the microsecond before the burst.
 
-The figures below come from one whole run of ``signoff run signoff/lesvane_detector.toml -j 2``, on the extracted layout. It ended in SIGNOFF PASS after 2 min 43 s.
+The figures below come from one whole run of ``signoff run signoff/lesvane_detector.toml -j 2``, on the extracted layout. It ended in SIGNOFF PASS after 2 min 45 s.
 
 .. list-table::
    :header-rows: 1
