@@ -335,7 +335,7 @@ The figures below come from one whole run of ``signoff run signoff/lesvane_detec
    * - planted fault ``tests/faults/sense_source_on_ref.patch``
      - caught by LVS
 
-The same bench on the schematic (``signoff sim signoff/lesvane_detector.toml core --corner NAME --samples 0 --schematic``) gives 0.439, 0.510 and 0.366 mV at tt, ss and ff. Extraction therefore costs 7% of the response at tt. The loss is the load on the RF lines, which detunes the match. Signoff's schematic deck at tt, with 4.55 fF from RFP and 5.2 fF from RFN to VSS added by hand (``ngspice -b run.sp``), gives 0.408 mV as well. The front end's shunt inductors are still the ones tuned on the schematic, and retuning them once at tt on the extracted core should win back part of the loss. Each corner takes about 75 s of analysis on one thread.
+The same bench on the schematic (``signoff sim signoff/lesvane_detector.toml core --corner NAME --samples 0 --schematic``) gives 0.439, 0.510 and 0.366 mV at tt, ss and ff. Extraction therefore costs 7% of the response at tt. The loss is the load on the RF lines, which detunes the match. Signoff's schematic deck at tt, with 4.55 fF from RFP and 5.2 fF from RFN to VSS added by hand (``ngspice -b run.sp``), gives 0.408 mV as well. The front end's shunt inductors are still the ones tuned on the schematic, and retuning them once at tt on the extracted core should win back part of the loss. Each corner took 66 to 90 s of analysis on one thread in that run.
 
 Problems met in layout
 ~~~~~~~~~~~~~~~~~~~~~~
