@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the
 specification, the plan and the locked limits. A second review of the plan
-added two cases (S1 and S2). Each finding below was reproduced on paper, the plan
+added two cases (S1 and S2). The landed first cut was then reviewed by reading
+its netlists and running its benches outside CI (R10 to R12), and the remaining
+plan for the drawn core, the model and the CI budget was reviewed against the
+landed netlists (R13 to R17). Each finding below was reproduced, the plan
 was fixed, and no limit was eased. The last column names the run that covers
 the finding now; where that run is still to come, it says so.
 
@@ -101,3 +104,68 @@ the finding now; where that run is still to come, it says so.
        then is 0.59, 0.74 and 0.44 V, less than the plan's 0.8 V rule, and the
        chain run on the ramp is what judges it.
      - ``idle_slow_ramp`` (project row, three corners)
+   * - R10
+     - ``noise`` read 3.1 mV rms at OUT at tt, 2.6 mV of it the flicker noise
+       of the twelve nfet_01v8 detector fingers. A die at 3 sigma of offset
+       trips about 14 mV from rest, 4.8 sigma of noise, which Rice's formula
+       puts at a false WAKE every 25 s or so. Transients are silent in
+       ngspice, so ``idle`` cannot see it.
+     - serious
+     - Low-threshold detector fingers of the same size (a fifth of the
+       flicker noise) and L=20 tails; ``noise`` at most 1.5 mV at three
+       corners as a project row. The split by device is in
+       ``doc/blocks/detector.rst``.
+     - ``noise`` (project row, three corners); the false-wake rate itself
+       comes from the model, which is not built yet
+   * - R11
+     - ``startup`` at ss, 85 C, 1.62 V stopped with a time step too small on
+       the qualifier's dac_bridge output about 1.4 us after a bare EN edge,
+       so the chain was never shown waking from an EN edge with VDD up.
+     - serious
+     - At the cause, in the cosimulation interface (design notes).
+     - ``wake_en`` (project row, tt); ``startup`` at ss_085C_1v62 in
+       ``signoff/lesvane_crossed.toml``
+   * - R12
+     - The first cut's CI took about 80 minutes on 8 cores and a rerun
+       failed on time-outs alone; ``burst_m70`` at ff needed over an hour of
+       one core.
+     - blocking
+     - Tail, divider and replica units as single instances with mult; a
+       200 ns step ceiling in the long benches; long benches first. The CPU
+       time of each bench is tabled in ``doc/design_notes.rst``.
+     - the whole ``.ci/run``, timed
+   * - R13
+     - Two pw2nd diodes in the detector leaf stand for the p-well to deep
+       n-well junctions, which Magic extracts only as capacitance, so LVS
+       could never match.
+     - blocking
+     - The diodes left the leaf; extraction keeps the capacitance.
+     - LVS in ``signoff/lesvane_detector.toml``
+   * - R14
+     - The CI budget gave the RF rows and the model less than their measured
+       cost.
+     - serious
+     - The budget restated at measured cost; each bench's CPU time tabled.
+     - the CPU table in ``doc/design_notes.rst``
+   * - R15
+     - A false-wake row that counts events in an affordable record prints 0
+       at rates of a few a day.
+     - serious
+     - An estimate from Rice's rate and the 8-sample survival on the model.
+     - not built yet; listed in ``signoff/pending``
+   * - R16
+     - The core's own row at 0.39 mV already failed at ff on the schematic,
+       and extraction adds wiring to RFP and RFN that detunes the match.
+     - serious
+     - The core row binds at tt, other corners printed as a stretch row; RF
+       wire estimates in the schematic until the core was drawn; the shunt
+       inductors retuned once at tt on the extracted core.
+     - ``core_m56`` and ``core_m56_corners`` in
+       ``signoff/lesvane_detector.toml``
+   * - R17
+     - With each pair in one well of its own the sense and dummy centroids
+       lie about 10.5 um apart.
+     - serious
+     - Four p-well islands (sense, dummy, dummy, sense) in one deep n-well,
+       each tied to its own source; tails as an ABBA array in the substrate.
+     - ``tests/test_layout_detector.py`` (centroids from the GDS)

@@ -22,10 +22,10 @@ RING_OUT = 0.5           # and outside it (rule 0.4)
 HEAD_Y = FINGER_W + 0.3  # gate contact, 0.19 at least from the diffusion
 CONTACT_H = 2.0          # source and drain contacts on the lower part only, away from the gates
 
-TAIL_W = 1.0             # tail unit, as in the schematic
+TAIL_W = 5.0             # tail unit, as in the schematic
 TAIL_L = 20.0
 TAIL_SD = 0.5
-TAIL_PITCH = 2.0
+TAIL_PITCH = 6.0         # 1 um of diffusion spacing under the shared gate sheet
 TAIL_END_GAP = 1.3       # gate sheet contacts, then the end dummy
 TAIL_TOP = -6.6          # tail drains, below the buses
 TAIL_BOTTOM = TAIL_TOP - TAIL_L - 2 * TAIL_SD
@@ -177,8 +177,10 @@ def draw_tails(drawing, x_centre, guard):
         d.rect("diff", x, y0, x + TAIL_W, TAIL_TOP)
         d.rect("nsdm", x - 0.125, y0 - 0.125, x + TAIL_W + 0.125, TAIL_TOP + 0.125)
         for y in (y0 + TAIL_SD / 2, TAIL_TOP - TAIL_SD / 2):
-            for dx in (0.25, 0.75):
+            dx = 0.25
+            while dx < TAIL_W - 0.2:
                 d.rect("licon", x + dx - CUT / 2, y - CUT / 2, x + dx + CUT / 2, y + CUT / 2)
+                dx += 0.5
             d.rect("li", x + 0.085, y - CUT / 2, x + TAIL_W - 0.085, y + CUT / 2)
             if x in units or y < gate_low:
                 xc = x + TAIL_W / 2
@@ -282,8 +284,10 @@ def build(path):
         d.strap(x, high + 0.06, BUS_Y["VDD"])
 
     # TAILS
-    guard = db.DBox(deep.left - RING_OUT - GUARD_GAP, TAIL_BOTTOM - GUARD_GAP,
-                    deep.right + RING_OUT + GUARD_GAP, GUARD_TOP)
+    # The ring takes in the wider of the island row and the tail array.
+    tail_half = (len(TAIL_ORDER) - 1) * TAIL_PITCH / 2 + TAIL_W / 2 + TAIL_END_GAP + TAIL_W + 0.2 + 2 * CUT
+    half = max(centre - deep.left + RING_OUT, tail_half) + GUARD_GAP
+    guard = db.DBox(centre - half, TAIL_BOTTOM - GUARD_GAP, centre + half, GUARD_TOP)
     draw_tails(d, centre, guard)
 
     # BUSES
