@@ -25,5 +25,6 @@ meas tran rest avg v(XMACRO.OUT) from=110u to=120u
 meas tran lowest min v(XMACRO.OUT) from=120u to=155u
 let baseband_mv = (rest - lowest)*1e3
 echo "baseband_mv = $&baseband_mv"
+rusage time
 .endc
 .end

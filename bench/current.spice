@@ -37,5 +37,6 @@ echo "down_na = $&down_na"
 meas tran fast_end when v(XMACRO.OTA_FAST)=0.9 fall=1
 let fast_end_us = fast_end*1e6
 echo "fast_end_us = $&fast_end_us"
+rusage time
 .endc
 .end

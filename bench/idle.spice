@@ -32,5 +32,6 @@ echo "watched_us = $&watched_us"
 let toward_trip = (v(XMACRO.VREF) - v(XMACRO.OUT))*(time gt settled)
 let excursion_mv = vecmax(toward_trip)*1e3
 echo "excursion_mv = $&excursion_mv"
+rusage time
 .endc
 .end

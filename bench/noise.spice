@@ -32,5 +32,6 @@ setplot noise2
 print all > noise_split.txt
 let out_noise_mv = onoise_total*1e3
 echo "out_noise_mv = $&out_noise_mv"
+rusage time
 .endc
 .end

@@ -39,5 +39,6 @@ meas tran supply avg v(VDD) from=90u to=100u
 meas tran trip find v(OUT) when v(COMP)=0.9 rise=1 from=100u
 let threshold_mv = (rest - trip)*1e3
 echo "threshold_mv = $&threshold_mv"
+rusage time
 .endc
 .end

@@ -106,5 +106,6 @@ echo "reset_margin_deg = $&reset_margin_deg"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "hp_corner_hz = $hp_value"
 echo "lp_corner_hz = $lp_value"
+rusage time
 .endc
 .end

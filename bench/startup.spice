@@ -81,5 +81,6 @@ if vecmax(time*held) gt 149e-6
   let ota_settle_us = 140
 end
 echo "ota_settle_us = $&ota_settle_us"
+rusage time
 .endc
 .end

@@ -24,5 +24,6 @@ if first ge 1
   let wake_delay_us = 35
 end
 echo "wake_delay_us = $&wake_delay_us"
+rusage time
 .endc
 .end

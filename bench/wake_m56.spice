@@ -31,5 +31,6 @@ meas tran lowest min v(XMACRO.OUT) from=120u
 let baseband_mv = (rest - lowest)*1e3
 echo "baseband_mv = $&baseband_mv"
 wrdata wake_m56.csv v(XMACRO.OUT) v(COMP) v(WAKE)
+rusage time
 .endc
 .end

@@ -27,6 +27,20 @@ Measured device figures
   ss and 0.359 mV at ff (``bench/block/detector_response.spice``, each VS node
   loaded by 5 pF, maximum step 50 ps).
 
+Match on the extracted core
+---------------------------
+
+The bench's shunt inductors were tuned on the schematic to 430 nH. The drawn
+core adds about 4 fF of wiring to each of RFP and RFN, and with 430 nH the
+differential gate swing then peaks at 430.6 MHz, with 16.88 mV at the carrier
+for -56 dBm (``signoff sim signoff/lesvane_detector.toml match --corner
+tt_025C_1v80 --samples 0``, extracted core, AC). A sweep with ``--at
+lshunt=418n,...,426n`` put the peak on the carrier at 424 nH, which gives
+17.27 mV there. The inductors were retuned once to 424 nH at tt and kept at
+every corner, as a user tunes the match to the chip. The ``match`` bench in
+``signoff/lesvane_detector.toml`` prints the peak frequency and the swing at
+every corner: 434 MHz and 17.27 mV at each of the three.
+
 Time step against a 50 ps run
 -----------------------------
 
@@ -84,13 +98,16 @@ Noise
 -----
 
 ``bench/noise.spice`` estimates the output noise of the released chain from
-``.noise``, 0.1 to 100 kHz, at 3.1 mV rms at tt (``signoff sim
-signoff/lesvane.toml noise --corner tt_025C_1v80``, schematic). The block decks
-put about 2.7 mV of it on the detector (``bench/block/detector_noise.spice``)
-and 1.0 mV on the OTA (``bench/block/ota_noise.spice``). The plan's budget is
-1.5 mV. This is open and listed in
-``signoff/pending``: the detector's tails are the likely main source, which has
-not been confirmed.
+``.noise``, 0.1 to 100 kHz. The first cut read 3.1 mV rms at tt, 2.6 mV of it
+the flicker noise of the twelve nfet_01v8 detector fingers and 1.3 mV the
+tails. The fingers are now nfet_01v8_lvt of the same size and the tails
+W=5 L=20, and the project row ``noise`` reads 1.18, 1.01 and 1.41 mV at tt,
+ss_n20C_1v62 and ff_085C_1v98 (``signoff sim signoff/lesvane.toml noise
+--corner CORNER --samples 0``, schematic detector). The split by device, the
+attempts and the reasons are in ``doc/blocks/detector.rst``. The amplifier is
+now the largest part, 0.87 mV at tt and 1.05 mV at ff_085C_1v98, so the margin
+at ff is 6%. The false-wake rate that this noise sets comes from the model,
+which is not built yet.
 
 The charge sampled on the OTA's inputs when OTA_RST opens is not seen by any
 testbench, because ngspice devices are silent in transient. By hand: each input

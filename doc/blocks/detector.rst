@@ -305,7 +305,7 @@ The twelve low-threshold fingers sit in four p-well islands in one row inside on
 - The gates are contacted above the diffusion and rise in metal 1 to three metal 2 lines: RFP nearest the islands, then VG, then RFN, 1.5 um apart. VG runs the full length between the two RF lines, so RFP and RFN couple to VG rather than to each other. Coupling between the RF lines loads each of them twice over, because they swing in antiphase.
 - Sources, drains and well ties drop in metal 1 to three metal 2 buses under the row (VDD, VS_SIG, VS_REF).
 
-The tails stand in one row under the deep n-well, in the plain substrate. The twelve W=1 L=20 units run in the order A B B A A B B A A B B A, where A drains to VS_SIG and B to VS_REF, with an end dummy unit at each end. One poly sheet covers the twelve gates and is contacted at both ends. The end dummies have poly of their own, tied in li to both of their diffusions and through the source strap to VSS. The tail drains land on two buses of their own (VS_REF and VS_SIG), which are joined to the island buses at both ends, so no tail strap lands beside an island strap.
+The tails stand in one row under the deep n-well, in the plain substrate. The twelve W=5 L=20 units run in the order A B B A A B B A A B B A, where A drains to VS_SIG and B to VS_REF, with an end dummy unit at each end. One poly sheet covers the twelve gates and is contacted at both ends. The end dummies have poly of their own, tied in li to both of their diffusions and through the source strap to VSS. The tail drains land on two buses of their own (VS_REF and VS_SIG), which are joined to the island buses at both ends, so no tail strap lands beside an island strap.
 
 A p+ substrate ring on VSS, in tap, li and metal 1, closes the core. A p-tap bar crosses the ring between the deep n-well and the tails and keeps every tail within the 15 um latch-up distance of a tap. It is tied in li only, because the tail drain straps cross it in metal 1.
 
@@ -315,15 +315,15 @@ A p+ substrate ring on VSS, in tap, li and metal 1, closes the core. A p-tap bar
    * - Part
      - Size
    * - core, to the guard ring's implant
-     - 34.2 by 40.3 um, 1377 um2
+     - 3534 um2
    * - deep n-well
      - 30.1 by 8.7 um
    * - one island
      - 6.2 by 6.5 um
-   * - tail row
-     - 28 by 21 um
+   * - tail row, at a 6 um pitch
+     - 84 by 21 um
 
-The tail row, with its L=20 gates, is the largest part of the core. The core area is the lesvane_detector.area_um2 figure of the whole run below, and the other sizes are measured on the GDS.
+The tail row, with its W=5 L=20 units, is the largest part of the core and sets its width. The core area is the lesvane_detector.area_um2 figure of the whole run below, and the other sizes are measured on the GDS.
 
 Extracted wiring capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -356,7 +356,7 @@ Sign-off of the drawn core
 
 ``signoff/lesvane_detector.toml`` is a configuration of kind analog on this cell alone, with the three project corners. Its bench, ``bench/detector_core.spice``, drives the extracted core through the front end at -56 dBm, with the burst from 1.5 to 5 us. VG and VBN_DET come from the bias block itself, which the deck includes with EN high through 10 kohm. The bias block starts in the operating point (VG is 1.192 V at tt). Each VS node is loaded by 5 pF of MIM to a shared node, which 100 pF of MIM holds quiet. The maximum step is 50 ps over the whole run, and the deck prints the mean of VS_SIG - VS_REF over the last microsecond of the burst less its mean over the microsecond before the burst.
 
-The figures below come from one whole run of ``signoff run signoff/lesvane_detector.toml -j 2``, on the extracted layout. It ended in SIGNOFF PASS after 2 min 45 s.
+The figures below come from one whole run of ``signoff run signoff/lesvane_detector.toml -j 2``, on the extracted layout, with the shunt inductors retuned to 424 nH (``doc/design_notes.rst``). It ended in SIGNOFF PASS; the spec check took 186 s.
 
 .. list-table::
    :header-rows: 1
@@ -368,15 +368,15 @@ The figures below come from one whole run of ``signoff run signoff/lesvane_detec
    * - LVS
      - match, with the eight end fingers and two end tails dropped as shorted dummies
    * - core_m56 at tt_025C_1v80 (at least 0.39 mV)
-     - 0.408 mV, met
+     - 0.421 mV, met
    * - core_m56_corners at ss_n20C_1v62 (stretch)
-     - 0.474 mV
+     - 0.483 mV
    * - core_m56_corners at ff_085C_1v98 (stretch)
-     - 0.338 mV, below 0.39 mV
+     - 0.354 mV, below 0.39 mV
    * - planted fault ``tests/faults/sense_source_on_ref.patch``
      - caught by LVS
 
-The same bench on the schematic (``signoff sim signoff/lesvane_detector.toml core --corner NAME --samples 0 --schematic``) gives 0.439, 0.510 and 0.366 mV at tt, ss and ff. Extraction therefore costs 7% of the response at tt. The loss is the load on the RF lines, which detunes the match. Signoff's schematic deck at tt, with 4.55 fF from RFP and 5.2 fF from RFN to VSS added by hand (``ngspice -b run.sp``), gives 0.408 mV as well. The front end's shunt inductors are still the ones tuned on the schematic, and retuning them once at tt on the extracted core should win back part of the loss. Each corner took 66 to 90 s of analysis on one thread in that run.
+Before the retune, with the 430 nH tuned on the schematic, the same run gave 0.408, 0.474 and 0.338 mV, and the schematic (``signoff sim signoff/lesvane_detector.toml core --corner NAME --samples 0 --schematic``) 0.439, 0.510 and 0.366 mV at tt, ss and ff. The loss on extraction is the load on the RF lines, which detunes the match: signoff's schematic deck at tt with 4.55 fF from RFP and 5.2 fF from RFN to VSS added by hand (``ngspice -b run.sp``) gave 0.408 mV as well. Retuning the shunt inductors once at tt on the extracted core won back half of it. Those earlier runs had tail units of W=1 L=20; the figures in the table are on the W=5 L=20 units of the schematic. Each corner takes 66 to 90 s of analysis on one thread.
 
 Problems met in layout
 ~~~~~~~~~~~~~~~~~~~~~~
