@@ -22,6 +22,9 @@ CWAKE WAKE 0 20f
 
 .control
 set num_threads=1
+* No carrier here, so reltol 1e-3 serves: the figures read as at 1e-4, and the
+* Newton loop no longer stalls on the clock edges (design notes).
+option reltol=1e-3
 save i(VSUPPLY) v(XMACRO.OTA_FAST)
 tran 20n 160u
 

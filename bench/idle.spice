@@ -5,6 +5,9 @@ XRF RFP RFN VG front_end_silent
 
 .control
 set num_threads=1
+* No carrier here, so reltol 1e-3 serves: the figures read as at 1e-4, and the
+* Newton loop no longer stalls on the clock edges (design notes).
+option reltol=1e-3
 save v(VDD) v(WAKE) v(OTA_RST) v(OTA_FAST) v(XMACRO.OUT) v(XMACRO.VREF)
 * A 200 ns step ceiling; clock edges and the carrier set shorter steps where needed.
 tran 20n 300u 0 200n

@@ -55,6 +55,9 @@ XLOADOK_TWIN BIAS_OK_TWIN 0 0 VDD VDD BIAS_OK_N_TWIN sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+* No carrier here, so reltol 1e-3 serves: the figures read as at 1e-4, and the
+* Newton loop no longer stalls on the clock edges (design notes).
+option reltol=1e-3
 save v(MONITOR_FILTERED) i(VPROBE_TWIN) v(OUT) v(OUT_TWIN) v(OTA_RST) v(VDD)
 * A 200 ns step ceiling; clock edges and the carrier set shorter steps where needed.
 tran 20n 150u 0 200n

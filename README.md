@@ -78,19 +78,30 @@ make test
 ```
 
 `make test` builds the qualifier from source (synthesis and the cosimulation
-model), lints it, runs the project's own tests, runs `signoff run
-signoff/lesvane.toml` whole, and prints `signoff/pending`. `make demo` runs the
--56 dBm chain at the typical corner and plots OUT and WAKE.
+model) and the detector core's GDS, lints the qualifier, runs the project's own
+tests, runs `signoff run` whole on every configuration in `signoff/`, and
+prints `signoff/pending`. The configurations are:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/lesvane.toml` | models | every row of the specification and the project's rows, on the whole chain with the detector core extracted |
+| `signoff/lesvane_detector.toml` | analog | the drawn detector core alone: DRC, LVS, extraction, its response at -56 dBm and the match's tuning |
+| `signoff/lesvane_crossed.toml` | models | start-up at the crossed corner ss, 85 C, 1.62 V |
+
+`make demo` runs the -56 dBm chain at the typical corner and plots OUT and
+WAKE. `make layout` writes the detector core to
+`build/layout/lesvane_detector.gds`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit a block, and `lesvane.spice`, the top level that the testbenches include |
+| `layout/` | the klayout.db script that draws the detector core, its centroid measurement and its plot |
 | `rtl/` | the wake qualifier |
 | `bench/` | the ngspice testbenches, the off-core front end, and block decks under `bench/block/` |
 | `tb/` | the qualifier's cosimulation wrapper |
 | `flow/` | synthesis of the qualifier and its SPICE writer |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes, block notes |
 | `tests/` | the project's own tests, their cases, and the planted faults |
