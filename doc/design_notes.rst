@@ -119,6 +119,35 @@ own noise in the fast phase leaves about sqrt(2 kT/Cf) = 0.4 mV rms when they
 return to 1 kHz. Together about 0.45 mV rms remain at the start of the slow
 phase, against a threshold of 20 mV.
 
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at the crossings that the
+specification's ranges allow, with ``/tmp`` configurations that add these
+corners to the project's cells and benches (``signoff sim CONFIG BENCH --corner
+NAME --samples 0``, schematic except the detector row, which is on the
+extracted core):
+
+============================ ========= ========= ========= ========= ===========
+Corner                       PM (deg)  HP (Hz)   LP (kHz)  noise mV  core mV
+============================ ========= ========= ========= ========= ===========
+ss_085C_1v62                 87.7      780       18.1      1.26      0.355
+ff_n20C_1v98                 86.7      1277      25.8      1.12      0.485
+ff_085C_1v62                 85.6      1490      25.3      1.41      0.353
+ss_n20C_1v62, res/cap low    85.4      1251      27.1      1.08      0.474
+ff_085C_1v98, res/cap high   87.3      792       16.9      1.29      0.361
+============================ ========= ========= ========= ========= ===========
+
+PM, HP and LP come from ``ota_loop`` (the lesser phase margin of both loops and
+the band's corners), noise from ``noise``, and core from the detector's
+``core`` bench. The chain's threshold from ``offset`` (OUT at rest to the trip,
+nominal devices) is 24.6, 18.2, 24.4, 17.1 and 25.4 mV at the same corners, so
+the comparator's threshold follows absolute temperature, as listed in
+``signoff/pending``. Nothing stopped and no row was missed there. The
+low-pass corner falls to 16.9 kHz where the resistors and capacitors are high
+at ff 85 C; no row binds it. The start-up at ss_085C_1v62 is judged in CI by
+``signoff/lesvane_crossed.toml``.
+
 Design failures
 ---------------
 
@@ -180,3 +209,30 @@ failures met inside a single block.
   and a WAKE that never comes reads the 35 us window. The two rows at ff were
   run again alone (``signoff sim signoff/lesvane.toml wake_m56 --corner
   ff_085C_1v98``, and the same for wake_m50): 19.0 us and 12.0 us.
+- **Output noise of 3.1 mV rms.** The nfet_01v8 detector fingers carried
+  2.6 mV of flicker noise and the W=1 L=4 tails 1.3 mV. Low-threshold fingers
+  of the same size and W=5 L=20 tails bring ``noise`` to 1.0 to 1.4 mV
+  (``doc/blocks/detector.rst``).
+- **Operating point lost at ss_n20C_1v62.** A first noise fix lengthened the
+  VBN_DET unit to L=20, and the BIAS_OK source then needed eight units in
+  series to keep its ratio. With EN low their seven inner nodes float, and
+  ``startup`` stopped with too many iterations at ss_n20C_1v62. The VBN_DET
+  unit stayed W=1 L=4, and the tails took its W/L at L=20 instead.
+- **Match detuned by the drawn core.** About 4 fF of wiring on each RF line
+  moved the match's peak to 430.6 MHz and cost 7% of the core's response at
+  tt. The shunt inductors were retuned once to 424 nH on the extracted core.
+- **Newton loop stalled on clock edges.** With reltol 1e-4 one ``idle`` run
+  at ff_085C_1v98 took 472 000 iterations for 27 000 time points and 370 s;
+  each clock edge through the kit inverters of the cosimulation wrapper took
+  tens of iterations. The testbenches without a carrier now set reltol 1e-3,
+  which reads the same figures (``idle`` excursion 0.372 against 0.374 mV at
+  ff, 0.083 against 0.083 mV at ss; ``startup`` 23.1 and 73.0 us against 23.2
+  and 73.0 us at tt) in a quarter of the time at ff. The RF testbenches keep
+  reltol 1e-4 for the carrier, and ``current`` keeps it for the synthesised
+  qualifier, whose kit flops lost their state at 1e-3 (OTA_RST and OTA_FAST
+  pulsed from 28 us on, where the RTL holds them until release).
+- **Listening current read inside the fast phase.** With the new detector the
+  qualifier releases the amplifier later, and the fast phase ended at 99 us,
+  inside the 95 to 110 us window of ``current``. The window now runs from 110
+  to 125 us, EN falls at 130 us, and a fast phase that still runs at 105 us
+  makes the figure read 1 mA, so that it fails.
