@@ -1,0 +1,32 @@
+wake_en: WAKE delay from a -56 dBm burst after a bare enable edge
+.param ripple=0 pdbm=-56 supply_start=1 t_ramp=1u t_en=5u t_en_rise=5n t_burst=155u burst_len=35u
+.include bench/chain.spice
+XRF RFP RFN VG front_end pdbm={pdbm} ton={t_burst} toff={t_burst + burst_len}
+
+.control
+set num_threads=1
+save v(VDD) v(WAKE) v(XMACRO.OUT)
+* The run stops once WAKE passes 1.45 V, above half of every corner's supply.
+stop when v(WAKE) gt 1.45
+tran 20n 190u
+
+* WAKE DELAY
+* VDD is up from time zero and EN rises at 5 us. WAKE is watched from time zero,
+* through the EN edge, so a WAKE before the burst at 155 us gives a negative
+* delay, and no WAKE gives the 35 us window watched.
+meas tran supply avg v(VDD) from=145u to=155u
+let low = v(WAKE) lt supply/2
+let first = vecmin(time + low)
+let wake_delay_us = (first - 155e-6)*1e6
+if first ge 1
+  let wake_delay_us = 35
+end
+echo "wake_delay_us = $&wake_delay_us"
+
+* BASEBAND
+meas tran rest avg v(XMACRO.OUT) from=145u to=155u
+meas tran lowest min v(XMACRO.OUT) from=155u
+let baseband_mv = (rest - lowest)*1e3
+echo "baseband_mv = $&baseband_mv"
+.endc
+.end
