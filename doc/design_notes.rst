@@ -145,15 +145,50 @@ failures met inside a single block.
   steps, and one microsecond of burst costs about 45 s of one core, so the
   -56 and -50 dBm testbenches stop when WAKE rises and the RF testbenches get
   60 minutes each.
-- **ngspice stopped at the EN edge at ff.** With VDD already up and EN rising,
-  ngspice stopped 34 ns after the edge with a time step too small on VDD at
-  ff_085C_1v98, whenever an XSPICE element was in the circuit (the qualifier's
-  bridges, or plain digital buffers in their place); the same chain without
-  them ran. Moving the edge, slowing it, damping the supply, Gear integration
-  and other shunt values did not help, and the cause is not found. The RF
-  testbenches now raise EN with the supply over 10 us, as ``idle`` does, and
-  count WAKE from the first supply edge, which the specification allows; they
-  then run at every corner.
+- **ngspice stopped after a bare EN edge.** With VDD already up, a bare EN
+  edge stopped the transient with a time step too small: 34 ns after the edge
+  on VDD in the RF testbenches at ff_085C_1v98, and in ``startup`` at ss, 85 C,
+  1.62 V, which at this commit stopped 3.0 us into the run, before its own EN
+  edge, on the bias probe. Any XSPICE element makes ngspice lower trtol from 7
+  to 1 for the whole circuit (the log reads "Reducing trtol to 1 for xspice 'A'
+  devices"), and at 1 the truncation-error test cut the step until the run
+  stopped. With the qualifier replaced by fixed levels and ``trtol=1`` set,
+  ``startup`` still stopped at 3.0 us and the ff testbench 34 ns after the
+  edge, and at 7 both ran. At trtol 1, a bridge level of VDD, thresholds of
+  0.7 and 1.1 V, 1 ns bridge edges and 1 kohm in series each left a stop. The
+  qualifier's wrapper (``tb/qualifier_cosim.spice``) now sets ``xtrtol=7``,
+  which keeps the default. ``startup`` then runs at ss_085C_1v62 (bias
+  25.2 us, OTA 76.0 us, ``signoff sim signoff/lesvane_crossed.toml startup
+  --corner ss_085C_1v62``, schematic) and reads as before at the three locked
+  corners.
+- **RF step control changed with trtol.** The RF testbenches had run at
+  trtol 1 until the fix above. Without its 50 ps limit,
+  ``bench/block/detector_response.spice`` gives 0.4133 mV at trtol 7, 0.4253 mV
+  at 3 and 0.4283 mV at 1, against 0.4288 mV at 25 ps (tt). In the chain,
+  ``wake_m56`` at tt now reads a baseband of 31.96 mV and WAKE at 18.0 us,
+  against 35.5 mV and 16.0 us at trtol 1 (``signoff sim signoff/lesvane.toml
+  wake_m56 --corner tt_025C_1v80``, schematic). At ``xtrtol=3`` it reads
+  34.47 mV and 17.0 us, but ``startup`` at ss, 85 C, 1.62 V stalled, so 7 is
+  kept and the RF figures read about 10% low. This is open.
+- **Bare EN edge at ff still fragile.** With trtol at 7, the RF testbench at
+  ff_085C_1v98 still stopped or stalled at 5 of 6 EN times tried, mostly
+  0.62 us after the edge, on a bridge branch or the clock source. Two parts of
+  the wrapper were stiff under the trapezoidal rule. The clock's two input
+  inverters rang after every clock edge, which held the step near 0.7 ns
+  between edges (1418 steps from 1 to 4.9 us, against 274 without them), and
+  the ideal bridge sources drove the output inverters' gates directly, whose
+  current alternated in sign at every step. CLK now enters its bridge
+  directly, and each output bridge swings to the corner's supply through
+  1 kohm. Of ten EN times from 5 to
+  7.7 us (``wake_m56`` with ``supply_start=1``, a 5 ns EN edge and a 12 us
+  run, ff_085C_1v98), nine now run past the edge. The tenth (EN at 5.4 us)
+  still stalls 0.62 us after it, as three of ten do with the qualifier removed
+  altogether. At that instant the OTA's folding node slews while VS_SIG and the
+  OTA's inputs stand up to 0.5 V above VDD, so the rest is the chain's own and
+  open. The RF testbenches keep raising EN with the supply. From a bare EN edge
+  at tt, with the -56 dBm burst 150 us after the edge, WAKE comes 18.0 us
+  after the burst starts and the baseband is 32.0 mV (``signoff sim
+  signoff/lesvane.toml wake_en --corner tt_025C_1v80``, schematic).
 - **d_cosim stopped on a time reversal.** As above; fixed by the 1 ns
   precision.
 - **The wake testbenches misread WAKE at ff.** The run stopped when WAKE passed
