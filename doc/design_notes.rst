@@ -27,6 +27,65 @@ Measured device figures
   ss and 0.359 mV at ff (``bench/block/detector_response.spice``, each VS node
   loaded by 5 pF, maximum step 50 ps).
 
+CPU time of the benches
+-----------------------
+
+The whole ``.ci/run`` of a fresh clone of commit 1792f6f took 48 minutes on
+8 cores, with other simulations using two or three of the cores for most of
+it. The table sums ngspice's own analysis time (``rusage time`` at the end of
+each deck) over every run of a bench in that run's ``build/signoff/*/spec``
+folders, read by a shell loop over the logs. The first cut's column is from
+the review that measured a whole run of it at about 800 core-minutes.
+
+================== ======= ================ ============== ============
+Bench              Runs    First cut        Now, core-min  Longest run
+================== ======= ================ ============== ============
+burst_m70          3       over 60 min, ff  83.5           29.0 min
+wake_m56           3       about 60         50.1           18.0 min
+wake_m50           3       about 45         39.4           13.5 min
+wake_en            1       -                11.3           11.3 min
+idle               90      about 360        56.1           1.1 min
+idle_slow_ramp     3       over 60 min, ff  20.9           16.6 min
+current            1       -                17.0           17.0 min
+offset             30      -                15.2           0.6 min
+startup            3       about 20         3.2            1.2 min
+ota_loop, noise,
+ripple             7       -                1.4            0.6 min
+startup_open fault 3       -                about 3        -
+lesvane_detector   6       -                about 7        2.2 min
+lesvane_crossed    1       -                1.3            1.3 min
+total                      about 800        about 310
+================== ======= ================ ============== ============
+
+The cuts, each checked on its figures before it was kept:
+
+- Tail, divider and replica units of the OTA and comparator, and the detector's
+  tails, became single instances with ``mult`` and ``m``, which keeps their
+  averaged mismatch and removes 63 device evaluations a step; matched and
+  ratioed units stay separate. ``ota_loop`` reads exactly as before.
+- A 200 ns step ceiling (``tran 20n T 0 200n``) in the long benches in place of
+  the 20 ns that ``tran 20n`` implied: ``idle`` at tt went from 158 s to 121 s
+  with the same figures.
+- ngspice lowers trtol to 1 whenever an XSPICE element is present; the
+  qualifier's wrapper restores 7 (``xtrtol``), which also fixed the stop at a
+  bare EN edge. ``idle`` at tt then took 80 s.
+- The carrier-free benches run at reltol 1e-3, where the Newton loop no longer
+  stalls on clock edges (``idle`` at ff: 370 s and 472 000 iterations at 1e-4,
+  91 s at 1e-3, same figures).
+- The clock enters the qualifier's input bridge without the two kit
+  inverters, whose ringing held the step near 0.7 ns between clock edges.
+
+Tried and not kept: device bypass (``option bypass=1``) cut ``idle`` to 101 s
+but moved its excursion from 0.148 to 1.38 mV; a fixed 45 or 60 ps maximum
+step in the burst cost more iterations than the step control alone; slower
+10 ns clock edges, 5 fF loads on the wrapper's inverters, a 100 fF pin load on
+CLK and Gear integration left the step count as it was or raised it.
+
+The run missed the 45-minute aim by 3 minutes, within the 60-minute bound.
+Its tail was ``idle_slow_ramp`` at ff_085C_1v98, which signoff started about 30
+minutes into the run and which took 16.6 minutes, and ``burst_m70`` at
+29 minutes, the longest single run.
+
 Match on the extracted core
 ---------------------------
 
@@ -71,10 +130,11 @@ Simulator settings
   where the real junctions carry femtoamps, and the OTA's output offset sigma
   read 5.3 mV over 30 samples. At 1e-14 it reads 0.65 mV, and 1e-15 gives
   0.68 mV. At 1e-15 the operating point of the powered-down chain did not
-  converge, so 1e-14 is used. With XSPICE elements in the circuit, the EN edge
-  then stopped the transient with a time step too small on VDD; 10 fA/V from
-  every node to ground (``rshunt = 1e14``) cured it, and puts about 20 uV on
-  the pseudo-resistor nodes, equally on both sides.
+  converge, so 1e-14 is used. 10 fA/V from every node to ground
+  (``rshunt = 1e14``) was added when an EN edge stopped the transient with
+  XSPICE elements present; that stop turned out to come from trtol (below), and
+  the shunt stays because it puts only about 20 uV on the pseudo-resistor
+  nodes, equally on both sides.
 - Testbenches with no RF input use ``front_end_silent``, the front end's
   low-frequency equivalent: each shunt inductor is kept as its series
   resistance, so the gates still take their DC from VG through the match, but

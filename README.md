@@ -18,37 +18,52 @@ kit's devices; the qualifier is synthesised to sky130_fd_sc_hd cells.
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/lesvane.toml`
-(the `make test` of a fresh clone), on the schematic with junction areas and
-estimated wire loads; nothing is extracted yet. The -56 and -50 dBm rows at
-ff_085C_1v98 were run again alone with `signoff sim` after their testbenches
-stopped too early at that corner, as noted. Rows whose parts are not built yet
-are unmet and listed in `signoff/pending`.
+The figures below come from one whole `.ci/run` of a fresh clone of commit
+1792f6f (`make test`, which runs `signoff run` on each configuration in
+`signoff/`). The chain benches simulate the analog blocks from their schematics,
+with junction areas and estimated wire loads, and the detector core from its
+extracted layout (capacitance only); the detector's own rows are on the
+extracted layout alone. Rows whose parts are not built yet are unmet and listed
+in `signoff/pending`. The run ended SIGNOFF OPEN for `lesvane` (only unbuilt
+rows open) and SIGNOFF PASS for `lesvane_detector` and `lesvane_crossed`.
 
 | Row | Limit | Result at tt / ss / ff | Status |
 |---|---|---|---|
-| wake_m56_typ: WAKE after a -56 dBm burst, tt | at most 30 us | 16.0 us | met, schematic |
-| wake_m56_all: the same at every corner (stretch) | at most 30 us | 16.0 / 15.0 / 19.0 us (ff from `signoff sim`) | met, schematic |
-| wake_m50: WAKE after a -50 dBm burst | at most 30 us | 12.0 / 11.0 / 12.0 us (ff from `signoff sim`) | met, schematic |
-| burst_m70: WAKE pulses over a -70 dBm burst | 0 | 0 / 0 / 0 | met, schematic |
-| idle: WAKE pulses from power-up with no input, 30 mismatch samples a corner | 0 | 0 in all 90 runs | met, schematic |
-| ripple: 50 mV peak of 100 kHz on VDD, no input (stretch) | 0 | 0 | met, schematic |
-| offset_sigma: swing from OUT at rest to the trip, 30 samples | sigma at most 2.5 mV | 1.49 mV (mean 21.8 mV) | met, schematic |
+| wake_m56_typ: WAKE after a -56 dBm burst, tt | at most 30 us | 16.0 us | met |
+| wake_m56_all: the same at every corner (stretch) | at most 30 us | 16.0 / 16.0 / 19.0 us | met |
+| wake_m50: WAKE after a -50 dBm burst | at most 30 us | 12.0 / 11.0 / 12.0 us | met |
+| burst_m70: WAKE pulses over a -70 dBm burst | 0 | 0 / 0 / 0 | met |
+| idle: WAKE pulses from power-up with no input, 30 mismatch samples a corner | 0 | 0 in all 90 runs | met |
+| ripple: 50 mV peak of 100 kHz on VDD, no input (stretch) | 0 | 0 | met |
+| offset_sigma: swing from OUT at rest to the trip, 30 samples | sigma at most 2.5 mV | 1.41 mV | met |
 | threshold_3sigma: wake threshold spread, from the model | within 4 dB | not built | unmet, pending |
-| listen_current | at most 20 uA | 9.75 uA | met, schematic |
-| down_current, CLK running | at most 200 nA | 22.2 nA | met, schematic |
-| bias_start: bias within 5% of its started current | at most 100 us | 15.4 / 18.2 / 19.1 us | met, schematic |
-| ota_settle: OUT within 2 mV of its DC rest | at most 100 us | 65.0 / 69.0 / 68.0 us | met, schematic |
-| ota_phase_margin, lesser of both loops | at least 60 deg | 87.4 / 88.0 / 86.1 deg | met, schematic |
+| listen_current | at most 20 uA | 11.6 uA | met |
+| down_current, CLK running | at most 200 nA | 24.1 nA | met |
+| bias_start: bias within 5% of its started current | at most 100 us | 23.2 / 29.8 / 17.8 us | met |
+| ota_settle: OUT within 2 mV of its DC rest | at most 100 us | 73.0 / 81.0 / 67.0 us | met |
+| ota_phase_margin, lesser of both loops | at least 60 deg | 87.4 / 88.0 / 86.1 deg | met |
 | model_agreement | at most 15% | not built | unmet, pending |
 | qualifier bench, reset test, routing, derate and four slacks | see the limits | not built | unmet, pending |
-| idle_slow_ramp: as idle, with a 1 ms supply ramp (project row) | 0 | 0 / 0 / not finished when this table was written | met at tt and ss, schematic; ff open |
+| idle_slow_ramp: as idle, with a 1 ms supply ramp (project row) | 0 | 0 / 0 / 0 | met |
+| noise: noise at OUT, 0.1 to 100 kHz, from `.noise` (project row) | at most 1.5 mV | 1.18 / 1.01 / 1.41 mV | met, an estimate |
+| wake_en: WAKE after a -56 dBm burst 150 us after a bare EN edge, tt (project row) | at most 30 us | 16.0 us | met |
+| bias_start and ota_settle at ss, 85 C, 1.62 V, from a bare EN edge (project rows) | at most 100 us | 25.7 us and 76.0 us | met |
+| core_m56: VS_SIG - VS_REF at -56 dBm, detector core alone, tt | at least 0.39 mV | 0.421 mV | met, extracted |
+| core_m56_corners: the same at every corner (stretch) | at least 0.39 mV | 0.421 / 0.483 / 0.354 mV | missed at ff, extracted |
+| detector core DRC and LVS | zero errors, match | zero errors, match | met, 3534 um2 |
 
-Other figures of the same run: the baseband swing at OUT is 35.5 mV at -56 dBm
-(tt), and 1.46 / 1.72 / 1.19 mV at -70 dBm. The OTA's high-pass corner is
-974 / 652 / 1478 Hz and its low-pass corner 21.3 / 17.3 / 26.2 kHz. The output
-noise from `.noise`, an estimate, is 3.1 mV rms at tt, against a planned
-1.5 mV; this is open in `signoff/pending`.
+Other figures of the same run: the baseband swing at OUT is 35.4 / 38.2 /
+31.7 mV at -56 dBm and 1.27 / 1.66 / 1.07 mV at -70 dBm. The OTA's high-pass
+corner is 974 / 652 / 1478 Hz and its low-pass corner 21.3 / 17.3 / 26.2 kHz.
+The match peaks at 434 MHz at every corner. The planted faults
+`startup_open` (caught by bias_start) and `sense_source_on_ref` (caught by LVS)
+were both caught. The whole run took 48 minutes on 8 cores, about 310
+core-minutes (`doc/design_notes.rst` has the cost of each bench). Since the
+qualifier's wrapper keeps trtol at 7, the RF benches read the detector's
+response low: 3.6% in the detector's own deck against a 25 ps run, and about
+10% on the chain's baseband at tt against trtol 1 (`doc/design_notes.rst`).
+That makes the wake rows pessimistic and burst_m70 slightly optimistic; it is
+listed in `signoff/pending`.
 
 ## Ports
 
