@@ -45,9 +45,9 @@ Devices
    * - XTS, XTR
      - tails, six units each, one instance with mult=6
      - nfet_01v8 W=5 L=20
-     - 250 nA a unit, 1.5 uA a tail
+     - about 410 nA a unit, 2.5 uA a tail
 
-Every finger is its own instance, so each has its own mismatch draw. The finger of W=5 L=0.25 at 250 nA is the detector's unit device, and the bias replica uses exactly one of them. Short fingers keep the gate small (about 14 fF a gate), and the low-threshold device carries about a fifth of the flicker noise of nfet_01v8 at the same size, with the same gate capacitance and about 0.5 dB more response. The tail units have the W/L of the W=1 L=4 VBN_DET unit that they mirror, at L=20 so that their flicker current is small against the pair's gm. The tails' own mismatch only moves the DC between VS_SIG and VS_REF, which the amplifier blocks, so each tail is one instance with ``mult=6 m=6``, which keeps the averaged spread. VS_SIG, VS_REF, the dummy gate line and each sense gate line carry wire estimates of 5, 5, 3 and 5 fF.
+Every finger is its own instance, so each has its own mismatch draw. The finger of W=5 L=0.25 at 250 nA is the detector's unit device, and the bias replica uses exactly one of them. Short fingers keep the gate small (about 14 fF a gate), and the low-threshold device carries about a fifth of the flicker noise of nfet_01v8 at the same size, with the same gate capacitance and about 0.5 dB more response. The tail units have the W/L of the W=1 L=4 VBN_DET unit that they mirror, at L=20 so that their flicker current is small against the pair's gm. The W=5 L=20 tail unit carries more than its W=1 L=4 reference: the two pairs draw 4.92 uA at tt from the bias block's VBN_DET (an operating point of the bias block and the detector alone, with the sense gates on VG), about 410 nA a unit, against the 3 uA of the plan's budget. The listening current of the whole macro is 11.6 uA at tt, against 20 uA. The tails' own mismatch only moves the DC between VS_SIG and VS_REF, which the amplifier blocks, so each tail is one instance with ``mult=6 m=6``, which keeps the averaged spread. VS_SIG, VS_REF, the dummy gate line and each sense gate line carry wire estimates of 5, 5, 3 and 5 fF.
 
 The p-well to deep n-well junctions are not in the schematic. Magic extracts them only as capacitance (about 17 fF for 144 um2), and as diodes they would add two devices that the layout cannot show.
 
