@@ -208,6 +208,14 @@ low-pass corner falls to 16.9 kHz where the resistors and capacitors are high
 at ff 85 C; no row binds it. The start-up at ss_085C_1v62 is judged in CI by
 ``signoff/lesvane_crossed.toml``.
 
+The wake at -56 dBm was run once at ss_085C_1v62, where the detector's
+response is least and the comparator's threshold near its highest (the same
+``/tmp`` configuration with the detector extracted, ``signoff sim CONFIG
+wake_m56 --corner ss_085C_1v62 --samples 0``, 852 s of one core). WAKE came
+22.0 us after the burst started, against 30 us, with 30.9 mV of baseband at
+OUT against the chain's 24.6 mV threshold there, a margin of 2.0 dB. At tt the
+same figures are 35.4 mV against 21.5 mV, 4.3 dB.
+
 Design failures
 ---------------
 
