@@ -214,7 +214,8 @@ response is least and the comparator's threshold near its highest (the same
 wake_m56 --corner ss_085C_1v62 --samples 0``, 852 s of one core). WAKE came
 22.0 us after the burst started, against 30 us, with 30.9 mV of baseband at
 OUT against the chain's 24.6 mV threshold there, a margin of 2.0 dB. At tt the
-same figures are 35.4 mV against 21.5 mV, 4.3 dB.
+same figures are 35.4 mV against 20.8 mV (the mean of the 30 ``offset``
+samples of the whole run), 4.6 dB.
 
 Design failures
 ---------------
