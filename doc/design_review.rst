@@ -169,3 +169,18 @@ the finding now; where that run is still to come, it says so.
      - Four p-well islands (sense, dummy, dummy, sense) in one deep n-well,
        each tied to its own source; tails as an ABBA array in the substrate.
      - ``tests/test_layout_detector.py`` (centroids from the GDS)
+   * - C1
+     - Crossed corner ss, 85 C, 1.62 V: ``startup`` stopped with a time step
+       too small, before and after a bare EN edge.
+     - serious
+     - As R11; kept as two rows of their own at that corner.
+     - ``signoff/lesvane_crossed.toml`` (bias_start, ota_settle)
+   * - C2
+     - Crossed corners: the chain's threshold runs from 17.1 mV (ss, -20 C,
+       passives low) to 25.4 mV (ff, 85 C, passives high), following absolute
+       temperature, while the detector's response falls with it; at
+       ss_085C_1v62 the -56 dBm wake keeps 2.0 dB of margin.
+     - serious
+     - None yet; the comparator's threshold is listed.
+     - ``signoff/pending`` (comparator_threshold_drift); crossed-corner runs
+       in ``doc/design_notes.rst``
