@@ -6,7 +6,7 @@ QUALIFIER := build/qualifier
 QUALIFIER_PORTS := VDD VSS clk en bias_ok comp ota_rst ota_fast wake
 CORNER ?= tt_025C_1v80
 
-.PHONY: all layout lint unit signoff test demo pending clean
+.PHONY: all layout lint unit signoff test demo pending clean qualifier_flow
 
 all: $(QUALIFIER)/lesvane_qualifier.spice $(QUALIFIER)/qualifier_cosim.vvp layout
 
@@ -22,6 +22,9 @@ $(QUALIFIER)/lesvane_qualifier.spice: $(QUALIFIER)/lesvane_qualifier.json flow/n
 $(QUALIFIER)/qualifier_cosim.vvp: tb/dlclkp_model.sv tb/qualifier_cosim.sv rtl/lesvane_qualifier.sv
 	mkdir -p $(QUALIFIER)
 	iverilog -g2012 -s qualifier_cosim -o $@ $^
+
+qualifier_flow:
+	flow/qualifier_flow.sh build/qualifier_flow
 
 # LAYOUT
 # The script takes under a second, so it always runs.

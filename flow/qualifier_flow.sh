@@ -1,17 +1,17 @@
 #!/usr/bin/env bash
-# Usage: flow/qualifier_flow.sh [WORK_DIR], by default $SIGNOFF_DIR.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$(mkdir -p "${1:-${SIGNOFF_DIR:?give a work folder or set SIGNOFF_DIR}}" && cd "${1:-$SIGNOFF_DIR}" && pwd)
+work=$(realpath -m "${1:-${SIGNOFF_DIR:?give a work folder or set SIGNOFF_DIR}}")
 case "$work/" in
+  "$root"/build/*) ;;
   "$root"/*) echo "qualifier_flow: $work is inside the source tree" >&2; exit 1 ;;
 esac
+mkdir -p "$work"
 
 export LESVANE_ROOT=$root
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export QUALIFIER_DERATE_PCT=5
-lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 design=sky130hd/lesvane_qualifier/base
 results=$work/results/$design
 
@@ -25,13 +25,12 @@ violations=$(sed -n 's/.*"detailedroute__route__drc_errors": *\([0-9]*\).*/\1/p'
 [[ $violations =~ ^[0-9]+$ ]] || { echo "qualifier_flow: no violation count in 5_2_route.json" >&2; exit 1; }
 
 # SLACK, ONE CORNER AT A TIME
+# A slack as large as the period means that no path was constrained.
 declare -A slack
 for corner in slow fast; do
-  case $corner in
-    slow) liberty=$lib/sky130_fd_sc_hd__ss_n40C_1v60.lib ;;
-    fast) liberty=$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
-  esac
-  sta -no_init -exit > "$work/sta_$corner.log" 2>&1 <<TCL || { cat "$work/sta_$corner.log" >&2; exit 1; }
+  liberty=$(sed -n "s#^export ${corner^^}_LIB_FILES = \$(PDK_ROOT)#$PDK_ROOT#p" "$root/flow/config.mk")
+  [[ -f $liberty ]] || { echo "qualifier_flow: no $corner Liberty in flow/config.mk" >&2; exit 1; }
+  cat > "$work/sta_$corner.tcl" <<TCL
 read_liberty $liberty
 read_verilog $results/6_final.v
 link_design lesvane_qualifier
@@ -40,11 +39,16 @@ set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
-puts "setup_slack = [format %.3f [worst_slack -max]]"
-puts "hold_slack = [format %.3f [worst_slack -min]]"
+foreach {check side} {setup -max hold -min} {
+  set value [worst_slack \$side]
+  if {abs(\$value) >= [get_property [get_clocks clk] period]} { error "no \$check path is constrained" }
+  puts "\${check}_slack = [format %.3f \$value]"
+}
 TCL
+  sta -no_init -exit "$work/sta_$corner.tcl" > "$work/sta_$corner.log" 2>&1 \
+    || { tail -n 20 "$work/sta_$corner.log" >&2; exit 1; }
   for check in setup hold; do
-    value=$(sed -n "s/^$check\_slack = *\([-0-9.]*\)$/\1/p" "$work/sta_$corner.log")
+    value=$(sed -n "s/^${check}_slack = \([-0-9.]*\)$/\1/p" "$work/sta_$corner.log")
     [[ $value =~ ^-?[0-9]+\.[0-9]+$ ]] || { echo "qualifier_flow: no $check slack at $corner" >&2; exit 1; }
     slack[$check,$corner]=$value
   done
