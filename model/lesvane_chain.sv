@@ -49,27 +49,25 @@ module lesvane_chain #(
     while (!$feof(fd)) begin
       count = $fscanf(fd, "%s %f\n", name, value);
       if (count == 2) begin
-        case (name)
-          "gfe":         gfe = value;
-          "kd":          kd = value;
-          "v_knee":      v_knee = value;
-          "tau_det":     tau_det = value;
-          "gain":        gain = value;
-          "f_hp":        f_hp = value;
-          "f_hp_fast":   f_hp_fast = value;
-          "f_lp":        f_lp = value;
-          "vref":        vref = value;
-          "out_offset":  out_offset = value;
-          "out_low":     out_low = value;
-          "out_high":    out_high = value;
-          "threshold":   threshold = value;
-          "hysteresis":  hysteresis = value;
-          "comp_delay":  comp_delay = value;
-          "t_bias_ok":   t_bias_ok = value;
-          "noise_white": noise_white = value;
-          "noise_kf":    noise_kf = value;
-          default: ;
-        endcase
+        if (name == "gfe") gfe = value;
+        else if (name == "kd") kd = value;
+        else if (name == "v_knee") v_knee = value;
+        else if (name == "tau_det") tau_det = value;
+        else if (name == "gain") gain = value;
+        else if (name == "f_hp") f_hp = value;
+        else if (name == "f_hp_fast") f_hp_fast = value;
+        else if (name == "f_lp") f_lp = value;
+        else if (name == "vref") vref = value;
+        else if (name == "out_offset") out_offset = value;
+        else if (name == "out_low") out_low = value;
+        else if (name == "out_high") out_high = value;
+        else if (name == "threshold") threshold = value;
+        else if (name == "hysteresis") hysteresis = value;
+        else if (name == "comp_delay") comp_delay = value;
+        else if (name == "t_bias_ok") t_bias_ok = value;
+        else if (name == "noise_white") noise_white = value;
+        else if (name == "noise_kf") noise_kf = value;
+        else $fatal(1, "lesvane_chain: unknown parameter %s in %s", name, path);
       end else if (count != -1) begin
         $fatal(1, "lesvane_chain: unreadable line in %s", path);
       end
@@ -77,31 +75,47 @@ module lesvane_chain #(
     $fclose(fd);
   endfunction
 
-  initial if (PARAM_FILE != "") read_parameters(PARAM_FILE);
+  // A chip testbench may name the file with +lesvane_params=FILE instead.
+  initial begin
+    string path;
+    if (PARAM_FILE != "") read_parameters(PARAM_FILE);
+    else if ($value$plusargs("lesvane_params=%s", path)) read_parameters(path);
+  end
 
   // NOISE SOURCES
-  // Gaussian samples by Box-Muller on the seeded generator. Flicker noise is a sum
-  // of first-order processes with corners two per decade; each carries kf ln(r) of
-  // variance, which sums to kf/f between the outer corners.
-  localparam int    FLICKER_POLES = 11;
-  localparam real   FLICKER_LOW   = 10.0;
-  localparam real   PI            = 3.14159265358979;
+  // Uniform samples on the seeded generator, since the amplifier's filters make
+  // their sum Gaussian. Flicker noise is white noise through five pole-zero
+  // sections, poles a decade apart from 10 Hz with zeros half a decade above,
+  // which gives kf/f within about 0.3 dB from 30 Hz to 100 kHz. The sections
+  // are bilinear; their gain is set from the continuous sections at 1 kHz.
+  localparam int  SECTIONS      = 5;
+  localparam real FLICKER_LOW   = 10.0;
+  localparam real FLICKER_CHECK = 1e3;
+  localparam real PI            = 3.14159265358979;
   integer rng = SEED;
 
-  function automatic real uniform();
-    int unsigned bits;
-    bits = $random(rng);
-    return (real'(bits) + 1.0) / 4294967297.0;
+  function automatic real uniform_unit();  // zero mean, unit variance
+    return $itor($random(rng)) * (1.7320508 / 2147483648.0);
   endfunction
 
-  function automatic real gaussian();
-    return $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * PI * uniform());
-  endfunction
+  real section_in [SECTIONS];
+  real section_out [SECTIONS];
+  real section_b0 [SECTIONS];
+  real section_b1 [SECTIONS];
+  real section_a1 [SECTIONS];
+  real white_scale, flicker_scale, flicker_in, noise_in;
 
-  real flicker [FLICKER_POLES];
-  real flicker_decay [FLICKER_POLES];
-  real flicker_drive [FLICKER_POLES];
-  real noise_in;
+  function automatic real shaping_squared(input real frequency);
+    real product;
+    product = 1.0;
+    for (int k = 0; k < SECTIONS; k++) begin
+      real pole, zero;
+      pole = FLICKER_LOW * 10.0 ** k;
+      zero = pole * $sqrt(10.0);
+      product *= (1.0 + (frequency / zero) ** 2) / (1.0 + (frequency / pole) ** 2);
+    end
+    return product;
+  endfunction
 
   // ANALOG STATE
   localparam real STEP = STEP_NS * 1e-9;
@@ -115,11 +129,21 @@ module lesvane_chain #(
     a_hp      = $exp(-2.0 * PI * f_hp * STEP);
     a_hp_fast = $exp(-2.0 * PI * f_hp_fast * STEP);
     a_lp      = $exp(-2.0 * PI * f_lp * STEP);
-    for (int k = 0; k < FLICKER_POLES; k++) begin
-      flicker[k] = 0.0;
-      flicker_decay[k] = $exp(-2.0 * PI * FLICKER_LOW * 10.0 ** (0.5 * k) * STEP);
-      flicker_drive[k] = $sqrt(noise_kf * $ln(10.0 ** 0.5) * (1.0 - flicker_decay[k] ** 2));
+    for (int k = 0; k < SECTIONS; k++) begin
+      real alpha, pole, zero, a0;
+      alpha = 2.0 / STEP;
+      pole = 2.0 * PI * FLICKER_LOW * 10.0 ** k;
+      zero = pole * $sqrt(10.0);
+      a0 = 1.0 + alpha / pole;
+      section_b0[k] = (1.0 + alpha / zero) / a0;
+      section_b1[k] = (1.0 - alpha / zero) / a0;
+      section_a1[k] = (1.0 - alpha / pole) / a0;
+      section_in[k] = 0.0;
+      section_out[k] = 0.0;
     end
+    // one-sided density of a unit-variance sequence is 2 STEP
+    white_scale = $sqrt(noise_white / (2.0 * STEP));
+    flicker_scale = $sqrt(noise_kf / FLICKER_CHECK / (2.0 * STEP * shaping_squared(FLICKER_CHECK)));
     vd = 0.0; vd_last = 0.0; highpass = 0.0; lowpass = 0.0;
     comp_target = 1'b0;
     comp = 1'b0;
@@ -151,12 +175,16 @@ module lesvane_chain #(
 
     // input-referred noise
     noise_in = 0.0;
-    if (NOISE) begin
-      noise_in = $sqrt(noise_white / (2.0 * STEP)) * gaussian();
-      for (int k = 0; k < FLICKER_POLES; k++) begin
-        flicker[k] = flicker_decay[k] * flicker[k] + flicker_drive[k] * gaussian();
-        noise_in += flicker[k];
+    if (NOISE && en) begin
+      flicker_in = flicker_scale * uniform_unit();
+      for (int k = 0; k < SECTIONS; k++) begin
+        real next;
+        next = section_b0[k] * flicker_in + section_b1[k] * section_in[k] - section_a1[k] * section_out[k];
+        section_in[k] = flicker_in;
+        section_out[k] = next;
+        flicker_in = next;
       end
+      noise_in = white_scale * uniform_unit() + flicker_in;
     end
     vd_total = vd + noise_in;
 

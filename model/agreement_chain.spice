@@ -1,0 +1,37 @@
+agreement: OUT of the transistor chain at a fixed time after burst start
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/netlist/lesvane.spice
+.include @ROOT@/bench/front_end.spice
+
+* SUPPLY AND CONTROLS
+* The amplifier is released at 50 us and its fast phase ends at 75 us, as the
+* qualifier would do it, so that no XSPICE element sets the time step.
+VSUPPLY SUPPLY 0 {vdd}
+RSUPPLY SUPPLY VDD 1
+VENABLE ENABLE 0 {vdd}
+RENABLE ENABLE EN 1k
+VRESET RESET_DRIVE 0 pwl(0 {vdd} 50u {vdd} 50.005u 0)
+RRESET RESET_DRIVE OTA_RST 1k
+VFAST FAST_DRIVE 0 pwl(0 {vdd} 75u {vdd} 75.005u 0)
+RFAST FAST_DRIVE OTA_FAST 1k
+
+* CHAIN AND BURST
+XRF RFP RFN VG front_end pdbm=@PDBM@ ton=150u toff=200u
+XMACRO VDD 0 RFP RFN VG EN OTA_RST OTA_FAST COMP BIAS_OK lesvane_analog
+XLOAD COMP 0 0 VDD VDD COMP_N sky130_fd_sc_hd__inv_1
+XLOADOK BIAS_OK 0 0 VDD VDD BIAS_OK_N sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+* At reltol 1e-4 the chain read the detector's output a few percent low.
+option reltol=1e-5
+save v(XMACRO.OUT)
+tran 20n @STOP_US@u 0 200n
+meas tran rest avg v(XMACRO.OUT) from=149u to=149.5u
+meas tran reading avg v(XMACRO.OUT) from=@FROM_US@u to=@STOP_US@u
+let baseband_mv = (rest - reading)*1e3
+echo "baseband_mv = $&baseband_mv"
+rusage time
+.endc
+.end
