@@ -1,10 +1,5 @@
 Bias with EN tied to a slow supply ramp
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../netlist/lesvane_bias.spice
-.temp 25
-.param vdd=1.8
 .param t_ramp=1m
 .option reltol=1e-4 gmin=1e-15
 

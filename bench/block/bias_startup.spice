@@ -1,10 +1,5 @@
 Bias start-up from the rising edge of EN
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../netlist/lesvane_bias.spice
-.temp 25
-.param vdd=1.8
 .option reltol=1e-4 gmin=1e-15
 
 VSUPPLY vdd 0 {vdd}

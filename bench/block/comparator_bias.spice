@@ -1,12 +1,5 @@
 Comparator thresholds on the bias block's own lines
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../netlist/lesvane_comparator.spice
-.include ../../netlist/lesvane_bias.spice
-.temp 25
-.param vdd=1.8
-
 VSUPPLY vdd 0 {vdd}
 VBLOCK vdd_block 0 {vdd}
 VHALF half 0 {vdd/2}
@@ -19,7 +12,8 @@ CVG vg 0 1p
 * INPUTS
 RREF ref inp 10k
 VOUT out 0 dc 0.75 ac 1
-ROUT out inn 10k
+VSWEEP sweep out pwl(0 0.05 0.1m 0.05 60.1m -0.07 60.2m -0.07 120.2m 0.05)
+ROUT sweep inn 10k
 
 XDUT vdd_block 0 inp inn vbp vbn comp lesvane_comparator
 XLOAD comp 0 0 vdd vdd comp_b sky130_fd_sc_hd__inv_1
@@ -29,14 +23,19 @@ CW comp_b 0 2f
 set num_threads=1
 
 * THRESHOLDS AGAINST VREF
+* OUT ramps from 0.80 V to 0.68 V and back at 2 mV/ms, in place of a DC sweep, which
+* signoff's HSPICE mode solves from scratch at every point, losing the latch state.
 op
 set vref_value = $&v(ref)
-dc VOUT 0.80 0.65 -0.00005
-meas dc out_up when v(comp)=v(half) cross=1
+tran 2.5u 120.2m 0 2.5u
+meas tran up_time when v(comp)=v(half) rise=1
+meas tran out_up find v(sweep) at=up_time
 let up = 1000*($vref_value - out_up)
 set up_value = $&up
-dc VOUT 0.65 0.80 0.00005
-meas dc out_down when v(comp)=v(half) cross=1
+* COMP toggles for tens of us at the rising trip at ff, so the falling threshold is
+* the first fall after the ramp turns.
+meas tran down_time when v(comp)=v(half) fall=1 td=60.1m
+meas tran out_down find v(sweep) at=down_time
 let down = 1000*($vref_value - out_down)
 set down_value = $&down
 

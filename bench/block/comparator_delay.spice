@@ -1,11 +1,5 @@
 Comparator delay for 5 mV past each threshold
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../netlist/lesvane_comparator.spice
-.temp 25
-.param vdd=1.8
-
 VSUPPLY vdd 0 {vdd}
 VHALF half 0 {vdd/2}
 
@@ -18,11 +12,12 @@ XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * INPUTS
 * OUT starts at rest (equal to VREF), steps to 5 mV past the rising threshold,
-* then to 5 mV short of the falling one. Edges are 100 ns through 10 kohm.
+* then to 5 mV short of the falling one. Edges are 100 ns through 10 kohm. The
+* source first holds the slow ramp that finds the thresholds.
 VREF ref 0 0.75
 RREF ref inp 10k
 VOUT out 0 0.75
-VSTEP out_step out pwl(0 0 10u 0 10.1u -0.025 30u -0.025 30.1u -0.012)
+VSTEP out_step out pwl(0 0 0.1m 0 25.1m -0.05 25.2m -0.05 50.2m 0)
 ROUT out_step inn 10k
 
 XDUT vdd 0 inp inn vbp vbn comp lesvane_comparator
@@ -33,11 +28,14 @@ CW comp_b 0 2f
 set num_threads=1
 
 * THRESHOLDS AT THIS CORNER
-dc VOUT 0.76 0.69 -0.00005
-meas dc out_up when v(comp)=v(half) cross=1
+* A 2 mV/ms ramp to 50 mV below VREF and back, in place of a DC sweep, which signoff's
+* HSPICE mode solves from scratch at every point, losing the latch state.
+tran 2.5u 50.2m 0 2.5u
+meas tran up_time when v(comp)=v(half) rise=1
+meas tran out_up find v(out_step) at=up_time
 set up_value = $&out_up
-dc VOUT 0.69 0.76 0.00005
-meas dc out_down when v(comp)=v(half) cross=1
+meas tran down_time when v(comp)=v(half) fall=1 td=25.1m
+meas tran out_down find v(out_step) at=down_time
 set down_value = $&out_down
 
 * STEPS
@@ -45,7 +43,6 @@ let high = $up_value - 0.005 - 0.75
 let low = $down_value + 0.005 - 0.75
 set high_value = $&high
 set low_value = $&low
-alter VOUT dc=0.75
 alter @VSTEP[pwl] = [ 0 0 10u 0 10.1u $high_value 30u $high_value 30.1u $low_value ]
 tran 5n 50u
 meas tran rise_cross when v(inn)=$up_value fall=1

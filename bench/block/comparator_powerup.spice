@@ -1,11 +1,5 @@
 Comparator power-down leakage and output while the bias comes up
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../netlist/lesvane_comparator.spice
-.temp 25
-.param vdd=1.8
-
 VSUPPLY vdd 0 {vdd}
 VBLOCK vdd_block 0 {vdd}
 

@@ -1,11 +1,5 @@
 Comparator thresholds, hysteresis and current
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../netlist/lesvane_comparator.spice
-.temp 25
-.param vdd=1.8
-
 VSUPPLY vdd 0 {vdd}
 VBLOCK vdd_block 0 {vdd}
 VHALF half 0 {vdd/2}
@@ -21,7 +15,8 @@ XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4
 VREF ref 0 0.75
 RREF ref inp 10k
 VOUT out 0 dc 0.75 ac 1
-ROUT out inn 10k
+VSWEEP sweep out pwl(0 0 0.1m 0 25.1m -0.05 25.2m -0.05 50.2m 0)
+ROUT sweep inn 10k
 
 XDUT vdd_block 0 inp inn vbp vbn comp lesvane_comparator
 XLOAD comp 0 0 vdd vdd comp_b sky130_fd_sc_hd__inv_1
@@ -40,17 +35,22 @@ let tripped = -1e9*i(vblock)
 set tripped_value = $&tripped
 
 * THRESHOLDS
-dc VOUT 0.76 0.69 -0.00005
-meas dc out_up when v(comp)=v(half) cross=1
+* OUT ramps from rest to 50 mV below VREF and back at 2 mV/ms, in place of a DC sweep.
+* signoff runs ngspice in HSPICE mode, which solves every DC sweep point from scratch and
+* so loses the state of the hysteresis stage. At 20 mV/ms the window reads 0.19 mV wider
+* on each side.
+alter VOUT dc=0.75
+tran 2.5u 50.2m 0 2.5u
+meas tran up_time when v(comp)=v(half) rise=1
+meas tran out_up find v(sweep) at=up_time
 let up = 1000*(0.75 - out_up)
 set up_value = $&up
-dc VOUT 0.69 0.76 0.00005
-meas dc out_down when v(comp)=v(half) cross=1
+meas tran down_time when v(comp)=v(half) fall=1 td=25.1m
+meas tran out_down find v(sweep) at=down_time
 let down = 1000*(0.75 - out_down)
 set down_value = $&down
 
 * INPUT CAPACITANCE AT INN
-alter VOUT dc=0.75
 ac dec 5 1k 100k
 let cin = 1e15*abs(imag(i(vout)[0]))/(2*pi*real(frequency[0]))
 

@@ -1,10 +1,6 @@
 Detector output noise with the front end
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
-.param vdd=1.8
-.include ../front_end.spice
-.include ../../netlist/lesvane_detector.spice
+.include bench/front_end.spice
 
 * SUPPLY
 VDD VDD 0 {vdd} ac 1

@@ -1,10 +1,7 @@
 Detector response to a burst through the front end
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
-.param vdd=1.8 pdbm=-56
-.include ../front_end.spice
-.include ../../netlist/lesvane_detector.spice
+.param pdbm=-56
+.include bench/front_end.spice
 .option reltol=1e-4
 
 * SUPPLY

@@ -10,8 +10,8 @@ RFAST_OFF LOW FAST_OFF 1k
 RFAST_ON HIGH FAST_ON 1k
 
 * BIAS STUB
-* Stands in for lesvane_bias until it lands. VREF is fed from an ideal source
-* so that the replica's current can be read from it.
+* Fixed 250 nA units in place of lesvane_bias keep the bias spread out of the OTA's own
+* figures. VREF comes from an ideal source so that the replica's current can be read.
 IBP VBP 0 250n
 XBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 IBN VDD VBN 250n

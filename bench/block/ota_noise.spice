@@ -8,8 +8,8 @@ RRESET LOW OTA_RST 1k noisy=0
 RFAST LOW OTA_FAST 1k noisy=0
 
 * BIAS STUB
-* Stands in for lesvane_bias until it lands. Its resistors are noiseless so
-* that the figure holds the OTA with its capacitors alone.
+* Fixed 250 nA units in place of lesvane_bias, and noiseless bench resistors, so that the
+* figure holds the OTA with its capacitors alone. The chain's noise bench adds the bias.
 IBP VBP 0 250n
 XBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 IBN VDD VBN 250n

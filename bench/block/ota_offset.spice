@@ -8,7 +8,8 @@ RRESET LOW OTA_RST 1k
 RFAST LOW OTA_FAST 1k
 
 * BIAS STUB
-* Stands in for lesvane_bias until it lands.
+* Fixed 250 nA units in place of lesvane_bias, so that each sample holds the OTA's own
+* mismatch. The chain's offset bench adds the bias block's.
 IBP VBP 0 250n
 XBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 IBN VDD VBN 250n

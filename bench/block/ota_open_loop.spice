@@ -5,7 +5,7 @@ VSUPPLY SUPPLY 0 {vdd}
 RSUPPLY SUPPLY VDD 1
 
 * BIAS STUB
-* Stands in for lesvane_bias until it lands.
+* Fixed 250 nA units in place of lesvane_bias, so that the gain is the amplifier's alone.
 IBP VBP 0 250n
 XBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 IBN VDD VBN 250n

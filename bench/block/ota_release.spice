@@ -13,7 +13,8 @@ XRESET_INV RESET_N 0 0 VDD VDD OTA_RST sky130_fd_sc_hd__inv_1
 XFAST_INV FAST_N 0 0 VDD VDD OTA_FAST sky130_fd_sc_hd__inv_1
 
 * BIAS STUB
-* Stands in for lesvane_bias until it lands.
+* Fixed 250 nA units and an RC-fed VREF in place of lesvane_bias, so that the steps are
+* the OTA's own and do not carry the bias block's settling.
 IBP VBP 0 250n
 XBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 IBN VDD VBN 250n

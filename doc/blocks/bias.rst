@@ -52,8 +52,8 @@ BIAS_OK is a current comparison on the node ``ok_sense``, followed by two kit
   the start-up latch is set, and MDQ while EN is low.
 
 The flip point in current alone was not measured. In every run below, BIAS_OK waited for
-VG or for the supply, not for the current, so the reference was already at 88% or more
-of its final value when BIAS_OK rose.
+VG or for the supply, not for the current, so the reference was already at 82% or more
+of its final value when BIAS_OK rose (the least is ff_085C_1v98 on the 1 ms ramp).
 
 Ports
 -----
@@ -75,21 +75,21 @@ Results
 -------
 
 All figures are from the schematic (no layout exists for this block). The block decks
-run through ``bench/block/run_deck.sh``, which sets the corner's models, temperature and
-supply, or the ``tt_mm`` section with seeds 1 to 30. They use ``reltol=1e-4`` and
-``gmin=1e-15``, as the sign-off configuration does. The lines are loaded with 1 pF on VG,
-0.5 pF on VREF, 0.2 pF on VBN, 0.3 pF on VBP and 0.1 pF on VBN_DET, and BIAS_OK drives a
-kit ``inv_1``.
+are listed in ``bench/block/blocks.toml``, and each corner's figures come from
+``signoff sim bench/block/blocks.toml DECK --corner CORNER --samples 0``. The decks set
+``reltol=1e-4`` and ``gmin=1e-15`` themselves, below the sign-off configuration's
+``gmin=1e-14``. The lines are loaded with 1 pF on VG, 0.5 pF on VREF, 0.2 pF on VBN,
+0.3 pF on VBP and 0.1 pF on VBN_DET, and BIAS_OK drives a kit ``inv_1``.
 
-From the EN edge (``bias_startup.spice``, EN rises at 5 us with a 10 ns edge through
+From the EN edge (``bias_startup``, EN rises at 5 us with a 10 ns edge through
 1 kohm, values at 95 to 100 us):
 
 ============== ======== ======== ======== ======= ======= ======= =========
 Corner         MN1 nA   Total nA Down nA  VREF V  VG V    VBN V   VBP V
 ============== ======== ======== ======== ======= ======= ======= =========
-tt_025C_1v80   257      1086     0.005    0.754   1.173   0.639   0.696
-ss_n20C_1v62   203      862      0.001    0.771   1.265   0.673   0.453
-ff_085C_1v98   339      1430     0.17     0.743   1.068   0.605   0.954
+tt_025C_1v80   257      1087     0.006    0.754   1.072   0.639   0.696
+ss_n20C_1v62   203      863      0.003    0.772   1.168   0.674   0.453
+ff_085C_1v98   339      1430     0.15     0.742   0.967   0.604   0.954
 ============== ======== ======== ======== ======= ======= ======= =========
 
 The total current is the four unit branches (MN1, MN2, VREF and VG, 250 nA each at tt)
@@ -103,9 +103,9 @@ band around its final value. BIAS_OK is counted to VDD/2.
 Corner         MN1 5% us  VREF 10 uV VG 10 uV   BIAS_OK us  MN1 at BIAS_OK VG at BIAS_OK
                           us         us                     of final       mV
 ============== ========== ========== ========== =========== ============== =============
-tt_025C_1v80   1.3        21.8       22.7       15.2        1.01           -4.4
-ss_n20C_1v62   1.4        27.8       30.1       21.1        1.01           -4.4
-ff_085C_1v98   1.2        16.1       16.4       10.1        1.01           -4.5
+tt_025C_1v80   1.3        20.8       21.5       14.2        1.01           -4.4
+ss_n20C_1v62   1.4        26.9       29.1       20.2        1.01           -4.5
+ff_085C_1v98   1.2        15.3       15.4       9.3         1.01           -4.3
 ============== ========== ========== ========== =========== ============== =============
 
 BIAS_OK follows the charging of VG (250 nA into 3 pF), which is the last condition to
@@ -115,8 +115,8 @@ high in any run.
 Supply ramps
 ~~~~~~~~~~~~
 
-``bias_ramp.spice`` ramps VDD from 0 to the corner's supply in 1 ms and
-``bias_ramp_fast.spice`` in 10 us, EN tied to VDD through 1 kohm. Settling is counted from
+``bias_ramp`` ramps VDD from 0 to the corner's supply in 1 ms and
+``bias_ramp_fast`` in 10 us, EN tied to VDD through 1 kohm. Settling is counted from
 the end of the ramp, where VDD and EN are both up. A line already in its band there
 reads zero.
 
@@ -124,34 +124,37 @@ reads zero.
 Corner         Ramp    VDD at     VDD - VREF   MN1 at      MN1 5%   VREF      VG
                        BIAS_OK V  at BIAS_OK V BIAS_OK     us       10 uV us  10 uV us
 ============== ======= ========== ============ =========== ======== ========= =========
-tt_025C_1v80   1 ms    1.33       0.59         0.96        0        4.7       4.9
+tt_025C_1v80   1 ms    1.33       0.58         0.96        0        4.7       4.9
 ss_n20C_1v62   1 ms    1.51       0.74         1.00        0        5.5       5.7
-ff_085C_1v98   1 ms    1.16       0.44         0.88        0        4.1       4.1
-tt_025C_1v80   10 us   1.80       1.04         1.01        0.7      19.7      19.7
-ss_n20C_1v62   10 us   1.62       0.85         1.01        0.8      28.7      29.5
-ff_085C_1v98   10 us   1.98       1.24         1.01        0.6      12.4      12.0
+ff_085C_1v98   1 ms    1.13       0.43         0.82        0        4.1       4.1
+tt_025C_1v80   10 us   1.80       1.04         1.01        0.7      18.5      18.2
+ss_n20C_1v62   10 us   1.62       0.85         1.01        0.8      27.1      27.4
+ff_085C_1v98   10 us   1.98       1.24         1.01        0.6      11.5      10.9
 ============== ======= ========== ============ =========== ======== ========= =========
 
 On the slow ramp BIAS_OK rises once VDD - VREF covers the lvt replica, which needs
-0.44 V at ff and 85 C and 0.74 V at ss and -20 C, as the OTA's input stage does.
+0.43 V at ff and 85 C and 0.74 V at ss and -20 C, as the OTA's input stage does.
+At ff the reference is then at 82% of its final value and VG 27 mV short of it.
 
 Mismatch
 ~~~~~~~~
 
-The same three decks at ``tt_mm``, seeds 1 to 30, all samples passing:
+The same three decks with 30 mismatch samples each at tt_025C_1v80
+(``signoff sim bench/block/blocks.toml DECK --corner tt_025C_1v80 --samples 30``), all
+samples passing:
 
 ========================================= ================= ================= =================
 Figure                                    EN edge           10 us ramp        1 ms ramp
 ========================================= ================= ================= =================
-MN1 current, nA                           202 to 296        same              same
-Total current, nA                         906 to 1257       same              same
-VREF, V                                   0.718 to 0.785
-MN1 within 5%, us                         1.2 to 1.5        0.6 to 0.9        0
-VREF within 10 uV, us                     18.8 to 24.5      16.4 to 22.5      4.5 to 5.1
-VG within 10 uV, us                       18.9 to 26.5      15.7 to 23.6      4.1 to 6.1
-BIAS_OK, us from EN                       12.3 to 17.4
-MN1 at BIAS_OK, of final                  1.00 to 1.01      1.01              0.95 to 0.97
-VDD - VREF at BIAS_OK, V                                    1.01 to 1.08      0.57 to 0.61
+MN1 current, nA                           216 to 295        same              same
+Total current, nA                         949 to 1215       same              same
+VREF, V                                   0.725 to 0.779
+MN1 within 5%, us                         1.2 to 1.5        0.61 to 0.85      0
+VREF within 10 uV, us                     19.0 to 22.8      16.6 to 20.5      4.5 to 5.1
+VG within 10 uV, us                       19.2 to 23.5      15.8 to 20.2      4.3 to 5.5
+BIAS_OK, us from EN                       12.5 to 15.9
+MN1 at BIAS_OK, of final                  1.01              1.01              0.95 to 0.97
+VDD - VREF at BIAS_OK, V                                    1.02 to 1.07      0.57 to 0.60
 Falling edges of BIAS_OK                  0                 0                 0
 ========================================= ================= ================= =================
 

@@ -47,21 +47,23 @@ Results
 -------
 
 All figures below are from the schematic (no layout exists for this block). The decks
-are in ``bench/block/`` and were run with ``bench/block/run_deck.sh``, which writes
-the corner's model section, temperature and supply into a copy of each deck. COMP drives
-a kit ``inv_1`` in every deck, and both inputs are fed through 10 kohm.
+are listed in ``bench/block/blocks.toml``, and each corner's figures come from
+``signoff sim bench/block/blocks.toml DECK --corner CORNER --samples 0``, with
+``reltol=1e-4``, ``gmin=1e-14`` and ``rshunt=1e14`` as in the sign-off configuration.
+COMP drives a kit ``inv_1`` in every deck, and both inputs are fed through 10 kohm.
 
-Thresholds are VREF - OUT at which COMP crosses VDD/2 in a DC sweep in each direction.
-The first three columns use a bench-side bias stub (one diode-connected unit on each line
-at a fixed 250 nA, ``comparator_threshold.spice``). The last two use the bias block's own
-lines, whose current follows the beta multiplier (``comparator_bias.spice``).
+Thresholds are VREF - OUT at which COMP crosses VDD/2 while OUT ramps at 2 mV/ms, first
+down and then back up. The first three columns use a bench-side bias stub (one
+diode-connected unit on each line at a fixed 250 nA, ``comparator_threshold``). The last
+two use the bias block's own lines, whose current follows the beta multiplier
+(``comparator_bias``).
 
 ============== ========== ========== ========== ============= ===========
 Corner         Rising mV  Falling mV Hyst. mV   Rising, bias  Hyst., bias
 ============== ========== ========== ========== ============= ===========
-tt_025C_1v80   19.9       16.6       3.3        19.9          3.3
-ss_n20C_1v62   16.9       14.7       2.2        16.8          2.4
-ff_085C_1v98   23.8       19.4       4.4        23.7          3.9
+tt_025C_1v80   19.9       16.5       3.4        19.9          3.3
+ss_n20C_1v62   16.9       14.6       2.3        16.9          2.6
+ff_085C_1v98   23.8       19.4       4.3        23.7          3.8
 ============== ========== ========== ========== ============= ===========
 
 The threshold is not flat over temperature. From ss at -20 C to ff at 85 C it rises by
@@ -74,32 +76,43 @@ level does not fall fast enough to cancel UT. Only a current falling about as 1/
 strong inversion came out flat, which this bias does not provide. The threshold therefore
 adds about 0.8 dB to the detector's own loss at 85 C, as for a weak-inversion pair.
 
-Mismatch, 30 samples at tt_mm with seeds 1 to 30 (``comparator_threshold.spice``):
+The ramp stands in for a DC sweep because signoff runs ngspice in its HSPICE mode, in
+which a DC sweep solves every point from scratch and loses the state of the hysteresis
+stage. Under signoff the DC sweep read a hysteresis of -3.05 mV at tt_025C_1v80. The
+same sweep run with ``ngspice -b`` on the deck's earlier form, with the kit's ``tt``
+section and ngspice's default options, gave 19.875 and 16.575 mV in 0.05 mV steps, so
+the ramp reads the window about 0.045 mV wider on each side.
+
+Mismatch, 30 samples at tt_025C_1v80 (``signoff sim bench/block/blocks.toml
+comparator_threshold --corner tt_025C_1v80 --samples 30``):
 
 ================== ========= ========= ========= =========
 Figure             Mean      Sigma     Min       Max
 ================== ========= ========= ========= =========
-rising threshold   20.00 mV  1.26 mV   17.18 mV  21.98 mV
-falling threshold  16.69 mV  1.55 mV   14.07 mV  19.68 mV
-hysteresis         3.31 mV   0.90 mV   2.05 mV   5.20 mV
+rising threshold   19.85 mV  1.34 mV   17.72 mV  22.77 mV
+falling threshold  16.45 mV  1.26 mV   14.02 mV  18.77 mV
+hysteresis         3.40 mV   0.94 mV   1.05 mV   5.08 mV
 ================== ========= ========= ========= =========
 
 Delay from the moment OUT passes a threshold to COMP crossing VDD/2, with OUT stepped
 from rest to 5 mV past the rising threshold and then to 5 mV past the falling one
-(100 ns edges, ``comparator_delay.spice``):
+(100 ns edges, ``comparator_delay``). The current and input columns are from
+``comparator_threshold``.
 
 ============== ========== ========== ============ ============ ===========
 Corner         Rise us    Fall us    Rest nA      Tripped nA   Input fF
 ============== ========== ========== ============ ============ ===========
-tt_025C_1v80   1.06       0.95       735          1012         174
-ss_n20C_1v62   0.98       0.87       729          981          193
-ff_085C_1v98   1.18       0.98       740          1115         167
+tt_025C_1v80   1.06       0.94       735          1012         174
+ss_n20C_1v62   0.97       0.86       729          981          193
+ff_085C_1v98   1.18       0.98       739          1115         167
 ============== ========== ========== ============ ============ ===========
 
 The current columns are with the 250 nA stub, so they do not include the bias spread.
-With the supply on and VBN at VSS and VBP at VDD, the block draws 0.045 nA at tt, 0.036 nA
-at ss and 0.13 nA at ff, and COMP stays at VSS. While the stub currents ramp up over
-5 us, COMP stays below 1 uV (``comparator_powerup.spice``).
+With the supply on and VBN at VSS and VBP at VDD, the block draws 0.003 nA at tt, 0.002 nA
+at ss and 0.082 nA at ff, and COMP stays at VSS. While the stub currents ramp up over
+5 us, COMP stays below 1 uV (``comparator_powerup``). The earlier figures of 0.045, 0.036
+and 0.13 nA were mostly gmin: signoff's ``run.sp`` for tt with ``gmin=1e-12``, run with
+``ngspice -b``, reads 0.047 nA.
 
 Design failures
 ---------------
@@ -123,6 +136,15 @@ Design failures
   is high.
 - ``nfet_01v8`` W=0.42 L=20 fails the model's parameter check at ss, -20 C (negative
   Pclm). No device in the block uses that size.
+- On the bias block's own lines at ff_085C_1v98 (``comparator_bias``), COMP changed state
+  35 times over 33 us at the rising trip while OUT ramped at 2 mV/ms, and 3 times at the
+  falling trip. Each decision moved VREF, which is the comparator's INP, by up to 10 mV
+  and VBN by up to 35 mV. The deck leaves VBN and VBP unloaded and VREF with only the bias
+  block's own filter. With 0.2 pF on VBN, 0.3 pF on VBP and 0.5 pF on VREF added to
+  signoff's ``run.sp`` (``ngspice -b``), one extra pulse was left at the rising trip and
+  none at the falling one. Not fixed yet. In the chain the lines also carry the OTA's
+  gates, and the qualifier needs eight consecutive high samples at 1 MHz. The deck takes
+  the first rise, and the first fall after the ramp turns.
 
 What was not run: noise, the comparator inside the full chain, and a supply ramp with the
 bias block.
