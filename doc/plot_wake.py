@@ -26,7 +26,7 @@ def main(source, target):
     lower.plot(time_us, data[:, 5])
     lower.set_ylabel("WAKE (V)")
     lower.set_xlabel("time (us)")
-    upper.set_title("wake_m56, tt_025C_1v80, schematic")
+    upper.set_title("wake_m56, tt_025C_1v80, schematic, detector core extracted")
     figure.tight_layout()
     figure.savefig(target)
 
