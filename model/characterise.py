@@ -271,30 +271,30 @@ RECORD_SECONDS = 0.5
 COUNT_SECONDS = 4.0
 
 
-def spread_copies():
-    lines = []
-    for k in range(SPREAD_COPIES):
-        lines.append(f"XBIAS{k} VDD 0 EN VG{k} VREF{k} VBN_DET{k} VBP{k} VBN{k} OK{k} lesvane_bias")
-        lines.append(f"XOTA{k} VDD 0 VS_SIG VS_REF VREF{k} OTA_RST OTA_FAST VBP{k} VBN{k} OUT{k} lesvane_ota")
-        lines.append(f"ESHIFT{k} CMP_REF{k} VREF{k} SHIFT 0 1")
-        lines.append(f"XCMP{k} VDD 0 CMP_REF{k} OUT{k} VBP{k} VBN{k} COMP{k} lesvane_comparator")
-        lines.append(f"XLOAD{k} COMP{k} 0 0 VDD VDD COMP_N{k} sky130_fd_sc_hd__inv_1")
-    measures = [f"meas tran threshold_{k} find v(SHIFT) when v(COMP{k})=0.9 rise=1" for k in range(SPREAD_COPIES)]
-    return "\n".join(lines), "\n".join(measures)
+def header_with_seed(header, folder, seed):
+    """A mismatch header of the corner with its own seed, one die."""
+    text = header_with_mismatch(header, folder, 1).read_text()
+    pattern = re.compile(r"^(\.option seed=)\d+", re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise RunError(f"{header}: no single '.option seed=' line")
+    path = folder / f"header_seed_{seed}.spice"
+    path.write_text(pattern.sub(rf"\g<1>{seed}", text))
+    return path
 
 
 def offset_spread(folder, header, netlist):
+    """Sigma of the chain's threshold over SPREAD_COPIES mismatch draws at this corner."""
     run_folder = folder / "spread"
     run_folder.mkdir(exist_ok=True)
-    copies, measures = spread_copies()
-    deck = write_deck("model/offset_spread.spice", run_folder / "offset_spread.spice",
-                      header_with_mismatch(header, run_folder, 1), netlist,
-                      {"@COPIES@": copies, "@MEASURES@": measures})
-    figures = run_ngspice(deck, [f"threshold_{k}" for k in range(SPREAD_COPIES)])
-    values = [figures[f"threshold_{k}"] for k in range(SPREAD_COPIES)]
+    values = []
+    for seed in range(1, SPREAD_COPIES + 1):
+        seed_header = header_with_seed(header, run_folder, seed)
+        deck = write_deck("model/offset_spread.spice", run_folder / f"offset_spread_{seed}.spice",
+                          seed_header, netlist)
+        values.append(run_ngspice(deck, ["threshold_mv"])["threshold_mv"])
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    return mean, sigma
+    return mean * 1e-3, sigma * 1e-3
 
 
 def false_wake_command():
