@@ -268,7 +268,7 @@ def agreement_command():
 
 LOWERED_SIGMAS = (2.5, 3.0, 3.5)
 RECORD_SECONDS = 0.5
-COUNT_SECONDS = 4.0
+COUNT_SECONDS = 1.0
 
 
 def header_with_seed(header, folder, seed):

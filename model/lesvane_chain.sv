@@ -82,6 +82,8 @@ module lesvane_chain #(
     else if ($value$plusargs("lesvane_params=%s", path)) read_parameters(path);
   end
 
+  localparam real STEP = STEP_NS * 1e-9;
+
   // NOISE SOURCES
   // Uniform samples on the seeded generator, since the amplifier's filters make
   // their sum Gaussian. Flicker noise is white noise through five pole-zero
@@ -94,16 +96,26 @@ module lesvane_chain #(
   localparam real PI            = 3.14159265358979;
   integer rng = SEED;
 
-  function automatic real uniform_unit();  // zero mean, unit variance
-    return $itor($random(rng)) * (1.7320508 / 2147483648.0);
-  endfunction
+  localparam real UNIFORM = 1.7320508 / 2147483648.0;  // $random to zero mean, unit variance
 
-  real section_in [SECTIONS];
-  real section_out [SECTIONS];
-  real section_b0 [SECTIONS];
-  real section_b1 [SECTIONS];
-  real section_a1 [SECTIONS];
+  real b0_0, b0_1, b0_2, b0_3, b0_4;  // section coefficients
+  real b1_0, b1_1, b1_2, b1_3, b1_4;
+  real a1_0, a1_1, a1_2, a1_3, a1_4;
+  real x_0, x_1, x_2, x_3, x_4;       // section inputs, last step
+  real y_0, y_1, y_2, y_3, y_4;       // section outputs
   real white_scale, flicker_scale, flicker_in, noise_in;
+
+  // bilinear pole-zero section k
+  task automatic set_section(input int k, output real b0, output real b1, output real a1);
+    real alpha, pole, zero, a0;
+    alpha = 2.0 / STEP;
+    pole = 2.0 * PI * FLICKER_LOW * 10.0 ** k;
+    zero = pole * $sqrt(10.0);
+    a0 = 1.0 + alpha / pole;
+    b0 = (1.0 + alpha / zero) / a0;
+    b1 = (1.0 - alpha / zero) / a0;
+    a1 = (1.0 - alpha / pole) / a0;
+  endtask
 
   function automatic real shaping_squared(input real frequency);
     real product;
@@ -118,7 +130,6 @@ module lesvane_chain #(
   endfunction
 
   // ANALOG STATE
-  localparam real STEP = STEP_NS * 1e-9;
   real gate_swing, vd_static, vd, vd_total, vd_last, highpass, lowpass, swing;
   real a_det, a_hp, a_hp_fast, a_lp;
   logic comp_target;
@@ -129,22 +140,18 @@ module lesvane_chain #(
     a_hp      = $exp(-2.0 * PI * f_hp * STEP);
     a_hp_fast = $exp(-2.0 * PI * f_hp_fast * STEP);
     a_lp      = $exp(-2.0 * PI * f_lp * STEP);
-    for (int k = 0; k < SECTIONS; k++) begin
-      real alpha, pole, zero, a0;
-      alpha = 2.0 / STEP;
-      pole = 2.0 * PI * FLICKER_LOW * 10.0 ** k;
-      zero = pole * $sqrt(10.0);
-      a0 = 1.0 + alpha / pole;
-      section_b0[k] = (1.0 + alpha / zero) / a0;
-      section_b1[k] = (1.0 - alpha / zero) / a0;
-      section_a1[k] = (1.0 - alpha / pole) / a0;
-      section_in[k] = 0.0;
-      section_out[k] = 0.0;
-    end
+    set_section(0, b0_0, b1_0, a1_0);
+    set_section(1, b0_1, b1_1, a1_1);
+    set_section(2, b0_2, b1_2, a1_2);
+    set_section(3, b0_3, b1_3, a1_3);
+    set_section(4, b0_4, b1_4, a1_4);
+    x_0 = 0.0; x_1 = 0.0; x_2 = 0.0; x_3 = 0.0; x_4 = 0.0;
+    y_0 = 0.0; y_1 = 0.0; y_2 = 0.0; y_3 = 0.0; y_4 = 0.0;
     // one-sided density of a unit-variance sequence is 2 STEP
     white_scale = $sqrt(noise_white / (2.0 * STEP));
     flicker_scale = $sqrt(noise_kf / FLICKER_CHECK / (2.0 * STEP * shaping_squared(FLICKER_CHECK)));
     vd = 0.0; vd_last = 0.0; highpass = 0.0; lowpass = 0.0;
+    gate_swing = 0.0; vd_static = 0.0;
     comp_target = 1'b0;
     comp = 1'b0;
     out = vref + out_offset;
@@ -159,33 +166,35 @@ module lesvane_chain #(
   always @(posedge en) enable_time = $realtime;
   always @(negedge en) bias_ok = 1'b0;
 
-  // FRONT END, DETECTOR, AMPLIFIER
-  always #(STEP_NS) begin
-    if (en && !bias_ok && $realtime - enable_time >= t_bias_ok * 1e9) bias_ok = 1'b1;
-
-    // front end: v = Gfe sqrt(8 R P)
+  // FRONT END AND DETECTOR, STATIC
+  // v = Gfe sqrt(8 R P), and vd = Kd v^2 compressed above v_knee
+  always @(rf_dbm) begin
+    #0;
     if (rf_dbm > -150.0)
       gate_swing = gfe * $sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** (rf_dbm / 10.0));
     else
       gate_swing = 0.0;
-
-    // detector: vd = Kd v^2, compressed above v_knee
     vd_static = kd * gate_swing ** 2 / (1.0 + (gate_swing / v_knee) ** 2);
+  end
+
+  // DETECTOR SETTLING, NOISE, AMPLIFIER, COMPARATOR
+  always #(STEP_NS) begin
+    if (en && !bias_ok && $realtime - enable_time >= t_bias_ok * 1e9) bias_ok = 1'b1;
+
     vd = vd_static + (vd - vd_static) * a_det;
 
     // input-referred noise
     noise_in = 0.0;
     if (NOISE && en) begin
-      flicker_in = flicker_scale * uniform_unit();
-      for (int k = 0; k < SECTIONS; k++) begin
-        real next;
-        next = section_b0[k] * flicker_in + section_b1[k] * section_in[k] - section_a1[k] * section_out[k];
-        section_in[k] = flicker_in;
-        section_out[k] = next;
-        flicker_in = next;
-      end
-      noise_in = white_scale * uniform_unit() + flicker_in;
+      flicker_in = flicker_scale * $itor($random(rng)) * UNIFORM;
+      y_0 = b0_0 * flicker_in + b1_0 * x_0 - a1_0 * y_0;  x_0 = flicker_in;
+      y_1 = b0_1 * y_0 + b1_1 * x_1 - a1_1 * y_1;         x_1 = y_0;
+      y_2 = b0_2 * y_1 + b1_2 * x_2 - a1_2 * y_2;         x_2 = y_1;
+      y_3 = b0_3 * y_2 + b1_3 * x_3 - a1_3 * y_3;         x_3 = y_2;
+      y_4 = b0_4 * y_3 + b1_4 * x_4 - a1_4 * y_4;         x_4 = y_3;
+      noise_in = white_scale * $itor($random(rng)) * UNIFORM + y_4;
     end
+
     vd_total = vd + noise_in;
 
     // amplifier: first-order high-pass and low-pass, reset holds both at rest

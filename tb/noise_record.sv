@@ -10,7 +10,8 @@ module noise_record;
   always #500 clk = !clk;
 
   // RECORDING CHAIN
-  // Its comparator threshold is set out of reach, so it is released once and never reset.
+  // Its comparator threshold is set out of reach, so it is released once and never
+  // reset, and it is disabled once its record is written.
   logic record_en = 1'b0;
   real  record_out;
   logic record_comp, record_ok, record_rst, record_fast, record_wake;
@@ -87,6 +88,7 @@ module noise_record;
     // the recorder's high-pass settles for 2 ms before its record starts
     #2000000 recording = 1'b1;
     #(record_s * 1e9) recording = 1'b0;
+    record_en = 1'b0;
     $fclose(record_file);
   end
 
