@@ -99,10 +99,10 @@ the finding now; where that run is still to come, it says so.
      - BIAS_OK also needs a replica of the OTA's input branch to conduct, and
        its sink grows more slowly than the reference, so it waits for the bias
        to be near its design value. On a 1 ms ramp BIAS_OK now rises at
-       1.33 V (tt), 1.51 V (ss) and 1.16 V (ff) with 0.88 to 1.0 of the final
-       current (``bench/block/bias_ramp.spice``, schematic). The headroom left
-       then is 0.59, 0.74 and 0.44 V, less than the plan's 0.8 V rule, and the
-       chain run on the ramp is what judges it.
+       1.33 V (tt), 1.51 V (ss) and 1.13 V (ff) with 0.82 to 1.0 of the final
+       current (``signoff sim bench/block/blocks.toml bias_ramp``, schematic).
+       The headroom left then is 0.58, 0.74 and 0.43 V, less than the plan's
+       0.8 V rule, and the chain run on the ramp is what judges it.
      - ``idle_slow_ramp`` (project row, three corners)
    * - R10
      - ``noise`` read 3.1 mV rms at OUT at tt, 2.6 mV of it the flicker noise
@@ -145,14 +145,17 @@ the finding now; where that run is still to come, it says so.
      - The CI budget gave the RF rows and the model less than their measured
        cost.
      - serious
-     - The budget restated at measured cost; each bench's CPU time tabled.
-     - the CPU table in ``doc/design_notes.rst``
+     - The budget restated at measured cost; each bench's CPU time tabled;
+       each mismatch sample's block runs in one deck with one model load,
+       and the detector driven at a twentieth of the carrier there.
+     - the CPU table in ``doc/design_notes.rst``; ``threshold``
    * - R15
      - A false-wake row that counts events in an affordable record prints 0
        at rates of a few a day.
      - serious
      - An estimate from Rice's rate and the 8-sample survival on the model.
-     - not built yet; listed in ``signoff/pending``
+     - ``false_wake`` (project row, ``doc/model.rst``); its measurement in
+       ``tests/test_model_measure.py``
    * - R16
      - The core's own row at 0.39 mV already failed at ff on the schematic,
        and extraction adds wiring to RFP and RFN that detunes the match.

@@ -41,7 +41,7 @@ BRFN RFN 0 V = v(VG) - 0.5*v(ENV)*sin(2*pi*drive_hz*time)
 * VSHIFT raises the comparator's reference input, which trips it as a fall of OUT
 * by the same amount would. It starts as the threshold ramp and is set to a step
 * for the delay.
-VSHIFT CMP_REF VREF dc 0 pwl(0 0 2u 10m 54u 36m 56u 36m 108u 10m)
+VSHIFT CMP_REF VREF dc 0 pwl(0 0 2u 0 74u 36m 76u 36m 148u 0)
 
 * AMPLIFIER TEST CURRENT
 IAC 0 VS_SIG dc 0 ac 1n
@@ -103,7 +103,7 @@ alter VFAST dc=0
 * A slow ramp of the reference, up and back down, at 0.5 mV/us. A DC sweep of the
 * latched comparator needed gmin stepping at every point.
 save v(COMP) v(CMP_REF) v(VREF)
-tran 200n 108u 0 200n
+tran 200n 148u 0 200n
 let shift = v(CMP_REF) - v(VREF)
 meas tran shift_up find shift when v(COMP)=0.9 rise=1
 meas tran shift_down find shift when v(COMP)=0.9 fall=1

@@ -24,12 +24,12 @@ XLOAD COMP 0 0 VDD VDD COMP_N sky130_fd_sc_hd__inv_1
 * THRESHOLD RAMP
 * The comparator's reference input is ramped above VREF at 0.5 mV/us, as in
 * model/block_runs.spice.
-VSHIFT CMP_REF VREF pwl(0 0 2u 10m 54u 36m)
+VSHIFT CMP_REF VREF pwl(0 0 2u 0 74u 36m)
 
 .control
 set num_threads=1
 save v(COMP) v(CMP_REF) v(VREF)
-tran 200n 54u 0 200n
+tran 200n 74u 0 200n
 let shift = v(CMP_REF) - v(VREF)
 meas tran shift_up find shift when v(COMP)=0.9 rise=1
 let threshold_mv = shift_up*1e3
