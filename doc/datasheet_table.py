@@ -184,23 +184,6 @@ def limit_text(spec):
     return f"{STATISTICS.get(statistic, statistic)} {text}" if statistic else text
 
 
-def within(spec, value):
-    return spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
-
-
-def gaps(spec, entries):
-    missing = []
-    for corner in spec["corners"]:
-        here = [entry for entry in entries if entry["corner"] == corner]
-        if not here:
-            missing.append(f"nothing at {corner}")
-        elif spec.get("samples") and not spec.get("statistic"):
-            indices = {entry["index"] for entry in here}
-            if indices != set(range(1, spec["samples"] + 1)):
-                missing.append(f"{len(indices)} of {spec['samples']} samples at {corner}")
-    return missing
-
-
 def typical_text(spec, entries):
     here = [entry["value"] for entry in entries if entry["corner"] == TYPICAL]
     if not here:
@@ -223,16 +206,33 @@ def view_text(spec, entries):
     return " and ".join(views)
 
 
-def status_text(spec, entries):
-    if not entries:
-        return "not run"
-    missing = gaps(spec, entries)
-    met = not missing and all(within(spec, entry["value"]) for entry in entries)
-    status = ("stretch " if spec.get("stretch") else "") + ("met" if met else "missed")
-    return f"{status} ({', '.join(missing)})" if missing else status
+def read_statuses(run_folder):
+    """Each row's status as signoff printed it in spec/table.md, by the row's about text."""
+    path = run_folder / "spec" / "table.md"
+    try:
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    except UnicodeDecodeError as error:
+        raise InputError(f"{path} is garbled: {error}")
+    if len(lines) < 2 or not lines[0].startswith("| Row |") or not lines[0].rstrip().endswith("| Status |"):
+        raise InputError(f"{path} does not start with signoff's table header")
+    statuses = {}
+    for line in lines[2:]:
+        if not line.startswith("|"):
+            continue
+        fields = [field.strip() for field in line.strip().strip("|").split(" | ")]
+        statuses[fields[0]] = fields[-1]
+    return statuses
 
 
-def table_row(spec, entries):
+def status_text(spec, entries, statuses):
+    if spec.get("about", "") in statuses:
+        return statuses[spec["about"]]
+    return "not run" if not entries else "not in signoff's table"
+
+
+def table_row(spec, entries, statuses):
     values = [entry["value"] for entry in entries]
     counted = not spec.get("unit")
     return [
@@ -244,7 +244,7 @@ def table_row(spec, entries):
         number(max(values), counted) if values else "-",
         spec.get("unit", ""),
         view_text(spec, entries) if entries else "-",
-        status_text(spec, entries),
+        status_text(spec, entries, statuses),
     ]
 
 
@@ -287,7 +287,8 @@ def build(run_root, configurations, label):
     sections = []
     for configuration in configurations:
         found = read_values(run_root / configuration["name"], configuration)
-        lines = [table_row(spec, found.get(name, [])) for name, spec in configuration["rows"].items()]
+        statuses = read_statuses(run_root / configuration["name"])
+        lines = [table_row(spec, found.get(name, []), statuses) for name, spec in configuration["rows"].items()]
         sections.append((configuration, lines))
     return render(sections, run_root, label)
 

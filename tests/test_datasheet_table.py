@@ -55,7 +55,7 @@ def test_least_and_greatest_in_either_order(values):
     row = configuration["rows"]["core_corners"]
     entries = [{"corner": corner, "value": value, "netlist": "layout", "index": None}
                for corner, value in zip(["tt_025C_1v80", "ss_n20C_1v62"], values)]
-    line = datasheet_table.table_row(row, entries)
+    line = datasheet_table.table_row(row, entries, {})
     assert line[3:6] == ["0.354", f"{values[0]:.3g}", "0.421"]
 
 
@@ -112,6 +112,7 @@ def test_every_locked_row_is_listed_when_nothing_ran(tmp_path):
         spec_folder = tmp_path / configuration["name"] / "spec"
         spec_folder.mkdir(parents=True)
         (spec_folder / "values.csv").write_text("row,where,value,unit,netlist\n")
+        (spec_folder / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|\n")
 
     text = datasheet_table.build(tmp_path, configurations, None)
     locked = datasheet_table.load_toml(ROOT / "signoff" / "lesvane.limits.toml")["spec"]
