@@ -90,7 +90,7 @@ Three command benches of ``signoff/lesvane.toml`` use the model:
   mismatch and again with ``MC_MM_SWITCH=0``, each in one deck with one model
   load. ``tb/threshold_search.sv`` bisects the lowest burst power that wakes the
   model within 30 us, for both parameter files. shift_db is the difference.
-- ``agreement``: the swing of OUT from rest 15 us after the start of a -56 dBm
+- ``agreement``: the swing of OUT from rest 6 us after the start of a -56 dBm
   burst, from the model with the corner's parameters (``tb/baseband_probe.sv``)
   and from the transistor chain (``model/agreement_chain.spice``, the chain
   without the qualifier, reset and fast phase driven by the testbench,

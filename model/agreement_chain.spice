@@ -24,8 +24,10 @@ XLOADOK BIAS_OK 0 0 VDD VDD BIAS_OK_N sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* At reltol 1e-4 the chain read the detector's output a few percent low.
-option reltol=1e-5
+* At reltol 1e-4 the chain read OUT 8% low 2 us into the burst. chgtol 1e-12
+* keeps the match inductors' tolerance from vanishing where their flux crosses
+* zero, which cost 40% more CPU with no change in OUT.
+option reltol=1e-5 chgtol=1e-12
 save v(XMACRO.OUT)
 tran 20n @STOP_US@u 0 200n
 meas tran rest avg v(XMACRO.OUT) from=149u to=149.5u

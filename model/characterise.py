@@ -241,7 +241,7 @@ def threshold_command():
 # AGREEMENT
 
 BURST_DBM = -56.0
-READ_AFTER_US = 15.0
+READ_AFTER_US = 6.0
 
 
 def agreement_command():
