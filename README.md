@@ -79,9 +79,10 @@ listed in `signoff/pending`.
 ## Building and checking
 
 The project needs these tools on the machine: ngspice 45 with d_cosim and the
-Icarus shim, Yosys with read_slang, Icarus Verilog, Verilator, the sky130A kit
-under `PDK_ROOT`, and `signoff`, the sign-off command that judges every row of
-the specification. Only a run of `signoff` whose last line reads SIGNOFF PASS is
+Icarus shim, Yosys with read_slang, Icarus Verilog, Verilator, OpenROAD with
+OpenSTA and OpenROAD-flow-scripts under `FLOW_HOME` (for the qualifier's flow),
+Magic, Netgen and KLayout, the sky130A kit under `PDK_ROOT`, and `signoff`, the
+sign-off command that judges every row of the specification. Only a run of `signoff` whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
@@ -105,7 +106,21 @@ prints `signoff/pending`. The configurations are:
 
 `make demo` runs the -56 dBm chain at the typical corner and plots OUT and
 WAKE. `make layout` writes the detector core to
-`build/layout/lesvane_detector.gds`.
+`build/layout/lesvane_detector.gds`. `make plots`, after `make signoff`, redraws
+the datasheet's curves from that run. The block decks under `bench/block/` run
+one at a time through their own configuration, for example
+`signoff sim bench/block/blocks.toml ota_band --corner tt_025C_1v80`.
+
+## Chain model
+
+`model/lesvane_chain.sv` is a real-number model of the macro around the
+qualifier's own RTL, for chip simulations. Compile it with
+`iverilog -g2012 tb/dlclkp_model.sv rtl/lesvane_qualifier.sv model/lesvane_chain.sv`
+and a testbench, and give it a corner's parameters with `+lesvane_params=FILE`
+(without one it keeps its typical figures). `model/characterise.py` writes that
+file from the corner's block runs; every sign-off run leaves one for each corner
+under `build/signoff/lesvane/spec/false_wake/CORNER/blocks/model.params`.
+`doc/model.rst` gives its equations and the run behind each parameter.
 
 ## Layout of the project
 
@@ -115,8 +130,9 @@ WAKE. `make layout` writes the detector core to
 | `layout/` | the klayout.db script that draws the detector core, its centroid measurement and its plot |
 | `rtl/` | the wake qualifier |
 | `bench/` | the ngspice testbenches, the off-core front end, and block decks under `bench/block/` |
-| `tb/` | the qualifier's cosimulation wrapper |
-| `flow/` | synthesis of the qualifier and its SPICE writer |
+| `model/` | the real-number chain model, its block decks and the scripts that characterise it and estimate false wakes |
+| `tb/` | the qualifier's cosimulation wrapper, its self-checking bench and reset test, and the model's testbenches |
+| `flow/` | synthesis of the qualifier, its SPICE writer, and its run through the stock OpenROAD flow |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes, block notes |
+| `doc/` | datasheet, design review, design notes, block and model notes, plots and their generators |
 | `tests/` | the project's own tests, their cases, and the planted faults |
