@@ -103,9 +103,9 @@ False wakes
 
 ngspice devices are silent in transient, so the false-wake rate is estimated
 from the model with its noise switched on. ``tb/noise_record.sv`` runs four
-copies of the model on the same seed. One writes 0.5 s of the swing of OUT at
+copies of the model on the same seed. One writes 0.25 s of the swing of OUT at
 every clock edge. The other three run with their comparator threshold lowered
-to 2.5, 3.0 and 3.5 times the corner's ``.noise`` figure for 1 s, and count the
+to 2.5, 3.0 and 3.5 times the corner's ``.noise`` figure for 0.5 s, and count the
 up-crossings of that threshold and the WAKEs that follow (each WAKE is followed
 by a short disable, as the radio would do).
 

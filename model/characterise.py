@@ -267,8 +267,8 @@ def agreement_command():
 # FALSE WAKE
 
 LOWERED_SIGMAS = (2.5, 3.0, 3.5)
-RECORD_SECONDS = 0.5
-COUNT_SECONDS = 1.0
+RECORD_SECONDS = 0.25
+COUNT_SECONDS = 0.5
 
 
 def header_with_seed(header, folder, seed):
