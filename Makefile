@@ -59,6 +59,20 @@ pending:
 
 test: all lint unit signoff pending
 
+# PLOTS
+# These read the run that `make signoff` leaves, and the PNGs are committed.
+# threshold_3sigma keeps only its summary in values.csv, so the histogram reads a
+# row on threshold.shift_db that has no statistic.
+SIGNOFF_RUN ?= build/signoff/lesvane
+THRESHOLD_ROW ?= threshold_each
+
+.PHONY: plots
+plots:
+	mkdir -p build/plots
+	$(PYTHON) model/wake_power.py $(SIGNOFF_RUN) build/plots/wake_power_model.csv build/plots/wake_power_transistor.csv
+	$(PYTHON) doc/plot_wake_power.py build/plots/wake_power_model.csv build/plots/wake_power_transistor.csv doc/wake_power.png
+	$(PYTHON) doc/plot_threshold.py $(SIGNOFF_RUN)/spec/values.csv doc/threshold_histogram.png --row $(THRESHOLD_ROW)
+
 # DEMO
 demo: all
 	signoff sim signoff/lesvane.toml wake_m56 --corner $(CORNER)
