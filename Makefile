@@ -64,7 +64,8 @@ test: all lint unit signoff pending
 # threshold_3sigma keeps only its summary in values.csv, so the histogram reads a
 # row on threshold.shift_db that has no statistic.
 SIGNOFF_RUN ?= build/signoff/lesvane
-THRESHOLD_ROW ?= threshold_each
+THRESHOLD_ROW ?= threshold_samples
+RUN_LABEL ?= the last whole run
 
 .PHONY: plots
 plots:
@@ -72,6 +73,8 @@ plots:
 	$(PYTHON) model/wake_power.py $(SIGNOFF_RUN) build/plots/wake_power_model.csv build/plots/wake_power_transistor.csv
 	$(PYTHON) doc/plot_wake_power.py build/plots/wake_power_model.csv build/plots/wake_power_transistor.csv doc/wake_power.png
 	$(PYTHON) doc/plot_threshold.py $(SIGNOFF_RUN)/spec/values.csv doc/threshold_histogram.png --row $(THRESHOLD_ROW)
+	$(PYTHON) doc/plot_wake.py $(SIGNOFF_RUN)/spec/wake_m56/tt_025C_1v80/wake_m56.csv doc/wake_m56.png
+	$(PYTHON) doc/datasheet_table.py build/signoff doc/datasheet_table.rst --label "$(RUN_LABEL)"
 
 # DEMO
 demo: all
