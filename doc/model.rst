@@ -122,3 +122,31 @@ The record's first-order low-pass makes m2 large, so Rice's rate overstates the
 counted crossings (by about 1.6 at tt), on the safe side. The full hysteresis at
 the lowered levels keeps the comparator high for longer than at the real
 threshold, which also raises the share.
+
+Failures met
+------------
+
+- **Comparator thresholds from a DC sweep.** signoff runs ngspice with
+  ``ngbehavior=hsa``, and under it the sweep of the latched comparator needed
+  gmin stepping at every point and had not finished after 10 minutes. The
+  thresholds now come from a transient ramp of the reference at 0.5 mV/us. The
+  ramp reads the threshold about 0.6 mV above one at 0.25 mV/us (22.2 against
+  21.6 mV, tt sample 1), because the comparator decides in about 1.2 us.
+- **Detector drive at a hundredth of the carrier.** At 4.34 MHz the source node
+  follows each cycle and the response read 7% low. At 21.696 MHz it is within
+  0.1% of the carrier.
+- **Offset spread in one deck.** Thirty copies of the amplifier and comparator
+  in one transient took over 10 minutes and 3 GB before it was stopped. Thirty
+  decks of one die each take about 4 s apiece.
+- **Transistor reference at reltol 1e-4.** Two microseconds into the burst the
+  chain's OUT read 8.40 mV against 9.12 mV at reltol 1e-5 (tt, plain
+  ``ngspice -b`` under signoff's ngspice settings). ``agreement`` runs at 1e-5,
+  where chgtol 1e-12 cut the CPU time from 393 s to 244 s with OUT within
+  0.05%.
+- **A planted fault too close to its limit.** The first fault for the model was
+  the low-threshold implant left off the detector islands. Its five times
+  higher flicker noise gave 2.65 mV at OUT and 1.05 false WAKEs a day at tt,
+  and 0.03 a day at ff, where the threshold is higher. A fault that is caught
+  by 5% at one corner proves little, so the planted fault is now the comparator
+  instanced with six units on its eight-unit side, which drops the chain
+  threshold to 9.1 mV and gives about 10^5 false WAKEs a day at ss.
