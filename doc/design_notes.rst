@@ -11,8 +11,9 @@ hold the sizes, the reasons for them and each block's own figures:
 
 These notes keep what concerns the chain as a whole: the measured device
 figures that the budget assumed, the simulator settings that the figures depend
-on, and each design failure met, with its cause and fix. Every figure here is
-from the schematic with estimated wire loads; nothing is extracted yet.
+on, and each design failure met, with its cause and fix. The chain figures here
+simulate the schematic blocks with estimated wire loads and, once it was drawn,
+the extracted detector core.
 
 Measured device figures
 -----------------------
@@ -30,32 +31,60 @@ Measured device figures
 CPU time of the benches
 -----------------------
 
-The whole ``.ci/run`` of a fresh clone of commit 1792f6f took 48 minutes on
-8 cores, with other simulations using two or three of the cores for most of
-it. The table sums ngspice's own analysis time (``rusage time`` at the end of
-each deck) over every run of a bench in that run's ``build/signoff/*/spec``
-folders, read by a shell loop over the logs. The first cut's column is from
-the review that measured a whole run of it at about 800 core-minutes.
+The whole ``.ci/run`` of a fresh clone of commit fa4efa3 took 79 minutes
+(4747 s) on 8 cores, 71 minutes of them in the chain's own rows and 7 in its
+four planted faults. Two more simulations ran beside it for most of its length,
+so ten processes shared the eight cores. The table sums ngspice's own analysis
+time (``rusage time`` at the end of each deck) over every run of a bench in
+that run's ``build/signoff/*/spec`` folders, read by a shell loop over the
+logs; for the command benches, which also run Icarus and the flow, it gives the
+wall time of each command. The previous column is the run of 1792f6f, which had
+one or two extra processes beside it, and the first cut's column is from the
+review that measured a whole run of it at about 800 core-minutes.
 
-================== ======= ================ ============== ============
-Bench              Runs    First cut        Now, core-min  Longest run
-================== ======= ================ ============== ============
-burst_m70          3       over 60 min, ff  83.5           29.0 min
-wake_m56           3       about 60         50.1           18.0 min
-wake_m50           3       about 45         39.4           13.5 min
-wake_en            1       -                11.3           11.3 min
-idle               90      about 360        56.1           1.1 min
-idle_slow_ramp     3       over 60 min, ff  20.9           16.6 min
-current            1       -                17.0           17.0 min
-offset             30      -                15.2           0.6 min
-startup            3       about 20         3.2            1.2 min
+================== ======= ============ ============= ============= ============
+Bench              Runs    First cut    1792f6f       fa4efa3       Longest run
+================== ======= ============ ============= ============= ============
+burst_m70          3       over 60, ff  83.5          132.4         46.2 min
+wake_m56           3       about 60     50.1          76.2          28.5 min
+wake_m50           3       about 45     39.4          60.7          20.7 min
+wake_en            1       -            11.3          16.6          16.6 min
+idle               90      about 360    56.1          101.0         1.5 min
+idle_slow_ramp     3       over 60, ff  20.9          26.3          20.3 min
+current            1       -            17.0          20.8          20.8 min
+offset             30      -            15.2          11.3          0.5 min
+startup            3       about 20     3.2           2.8           1.0 min
 ota_loop, noise,
-ripple             7       -                1.4            0.6 min
-startup_open fault 3       -                about 3        -
-lesvane_detector   6       -                about 7        2.2 min
-lesvane_crossed    1       -                1.3            1.3 min
-total                      about 800        about 310
-================== ======= ================ ============== ============
+ripple             7       -            1.4           1.2           0.7 min
+threshold          30      -            -             22.5          0.9 min
+agreement          1       -            -             8.4           8.4 min
+false_wake         3       -            -             12.1          4.3 min
+qualifier flow,
+bench, reset       3       -            -             3.3           3.3 min
+faults             4       -            about 3       7.2           -
+lesvane_detector   6       -            about 7       7.4           2.7 min
+lesvane_crossed    1       -            1.3           1.9           1.9 min
+total                      about 800    about 310     about 510
+================== ======= ============ ============= ============= ============
+
+The same benches cost 25 to 80% more in this run than in the last one, with no
+change to their decks, which is what ten processes on eight cores do to each
+run's own time. The model and the qualifier added about 46 core-minutes (the
+architecture's budget was 65). The run still missed the 60-minute bound by 19
+minutes, for three reasons:
+
+- signoff starts the benches in the order of their rows, and the locked rows
+  come first. The project's own rows (``idle_slow_ramp``, ``noise``,
+  ``wake_en``, ``false_wake``) started after the 90 ``idle`` runs, about 45
+  minutes in, and ``idle_slow_ramp`` at ff and ``current`` then ran to the end
+  of the run alone.
+- The RF benches are still the largest part, and ``burst_m70``, which always
+  watches its whole 35 us window, is the longest single run (46 minutes here,
+  29 alone).
+- Step settings that read the detector within 2% (xtrtol 20, reltol 1e-5,
+  chgtol 1e-12) made ``burst_m70`` dearer, not cheaper: 40 minutes at tt and 38
+  at ff, run two at a time (``signoff sim``, outside CI), so they were not
+  taken into the testbenches.
 
 The cuts, each checked on its figures before it was kept:
 
@@ -80,11 +109,6 @@ but moved its excursion from 0.148 to 1.38 mV; a fixed 45 or 60 ps maximum
 step in the burst cost more iterations than the step control alone; slower
 10 ns clock edges, 5 fF loads on the wrapper's inverters, a 100 fF pin load on
 CLK and Gear integration left the step count as it was or raised it.
-
-The run missed the 45-minute aim by 3 minutes, within the 60-minute bound.
-Its tail was ``idle_slow_ramp`` at ff_085C_1v98, which signoff started about 30
-minutes into the run and which took 16.6 minutes, and ``burst_m70`` at
-29 minutes, the longest single run.
 
 Match on the extracted core
 ---------------------------

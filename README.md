@@ -19,13 +19,16 @@ kit's devices; the qualifier is synthesised to sky130_fd_sc_hd cells.
 ## Results
 
 The figures below come from one whole `.ci/run` of a fresh clone of commit
-1792f6f (`make test`, which runs `signoff run` on each configuration in
+fa4efa3 (`make test`, which runs `signoff run` on each configuration in
 `signoff/`). The chain benches simulate the analog blocks from their schematics,
 with junction areas and estimated wire loads, and the detector core from its
-extracted layout (capacitance only); the detector's own rows are on the
-extracted layout alone. Rows whose parts are not built yet are unmet and listed
-in `signoff/pending`. The run ended SIGNOFF OPEN for `lesvane` (only unbuilt
-rows open) and SIGNOFF PASS for `lesvane_detector` and `lesvane_crossed`.
+extracted layout (capacitance only); signoff's own table labels these rows
+"schematic". The detector's own rows are on the extracted layout alone. The
+model rows use the real-number model with parameters from block runs that the
+same command makes at the same corner and sample. The run ended SIGNOFF PASS for each of
+`lesvane`, `lesvane_detector` and `lesvane_crossed`; the items that stay open
+are the project's own, in `signoff/pending`. `doc/datasheet.rst` holds the same figures, with min, typical
+and max of every row.
 
 | Row | Limit | Result at tt / ss / ff | Status |
 |---|---|---|---|
@@ -35,18 +38,23 @@ rows open) and SIGNOFF PASS for `lesvane_detector` and `lesvane_crossed`.
 | burst_m70: WAKE pulses over a -70 dBm burst | 0 | 0 / 0 / 0 | met |
 | idle: WAKE pulses from power-up with no input, 30 mismatch samples a corner | 0 | 0 in all 90 runs | met |
 | ripple: 50 mV peak of 100 kHz on VDD, no input (stretch) | 0 | 0 | met |
+| threshold_3sigma: wake threshold shift, model fed by each of 30 samples' block figures | mean and 3 sigma within 4 dB | -0.94 to 0.86 dB | met, model |
 | offset_sigma: swing from OUT at rest to the trip, 30 samples | sigma at most 2.5 mV | 1.41 mV | met |
-| threshold_3sigma: wake threshold spread, from the model | within 4 dB | not built | unmet, pending |
 | listen_current | at most 20 uA | 11.6 uA | met |
 | down_current, CLK running | at most 200 nA | 24.1 nA | met |
 | bias_start: bias within 5% of its started current | at most 100 us | 23.2 / 29.8 / 17.8 us | met |
 | ota_settle: OUT within 2 mV of its DC rest | at most 100 us | 73.0 / 81.0 / 67.0 us | met |
 | ota_phase_margin, lesser of both loops | at least 60 deg | 87.4 / 88.0 / 86.1 deg | met |
-| model_agreement | at most 15% | not built | unmet, pending |
-| qualifier bench, reset test, routing, derate and four slacks | see the limits | not built | unmet, pending |
+| model_agreement: OUT 6 us into a -56 dBm burst, model against transistors, tt | at most 15% | 8.5% (25.0 against 23.0 mV) | met, model |
+| qualifier_bench: failed checks around the model | 0 | 0 | met |
+| qualifier_reset: unknown outputs after reset, Icarus | 0 | 0 | met |
+| qualifier_route, derate: stock OpenROAD flow, sky130hd | 0 violations, at least 5% | 0, 5% | met |
+| qualifier setup slack, slow / fast | at least 0 | 797.3 / 799.2 ns | met |
+| qualifier hold slack, slow / fast | at least 0 | 0.695 / 0.208 ns | met |
 | idle_slow_ramp: as idle, with a 1 ms supply ramp (project row) | 0 | 0 / 0 / 0 | met |
 | noise: noise at OUT, 0.1 to 100 kHz, from `.noise` (project row) | at most 1.5 mV | 1.18 / 1.01 / 1.41 mV | met, an estimate |
 | wake_en: WAKE after a -56 dBm burst 150 us after a bare EN edge, tt (project row) | at most 30 us | 16.0 us | met |
+| false_wake: false WAKEs a day at the 3-sigma-low threshold, from the model with noise (project row) | at most 1 | 5.0e-35 / 5.2e-34 / 1.8e-35 | met, an estimate |
 | bias_start and ota_settle at ss, 85 C, 1.62 V, from a bare EN edge (project rows) | at most 100 us | 25.7 us and 76.0 us | met |
 | core_m56: VS_SIG - VS_REF at -56 dBm, detector core alone, tt | at least 0.39 mV | 0.421 mV | met, extracted |
 | core_m56_corners: the same at every corner (stretch) | at least 0.39 mV | 0.421 / 0.483 / 0.354 mV | missed at ff, extracted |
@@ -55,15 +63,21 @@ rows open) and SIGNOFF PASS for `lesvane_detector` and `lesvane_crossed`.
 Other figures of the same run: the baseband swing at OUT is 35.4 / 38.2 /
 31.7 mV at -56 dBm and 1.27 / 1.66 / 1.07 mV at -70 dBm. The OTA's high-pass
 corner is 974 / 652 / 1478 Hz and its low-pass corner 21.3 / 17.3 / 26.2 kHz.
-The match peaks at 434 MHz at every corner. The planted faults
-`startup_open` (caught by bias_start) and `sense_source_on_ref` (caught by LVS)
-were both caught. The whole run took 48 minutes on 8 cores, about 310
-core-minutes (`doc/design_notes.rst` has the cost of each bench). Since the
-qualifier's wrapper keeps trtol at 7, the RF benches read the detector's
-response low: 3.6% in the detector's own deck against a 25 ps run, and about
-10% on the chain's baseband at tt against trtol 1 (`doc/design_notes.rst`).
-That makes the wake rows pessimistic and burst_m70 slightly optimistic; it is
-listed in `signoff/pending`.
+The match peaks at 434 MHz at every corner. The threshold spread over 30
+samples has a sigma of 0.30 dB. The four planted faults were each caught:
+`startup_open` by bias_start, `run_end_short` by qualifier_bench,
+`comparator_units_lost` by false_wake (a comparator threshold that no
+transient testbench can see, because ngspice devices are silent in transient),
+and `sense_source_on_ref` by LVS.
+
+The run took 79 minutes (4747 s) on 8 cores, with two more simulations running
+beside it for most of its length. That is over the 45-minute aim and the
+60-minute bound;
+`doc/design_notes.rst` tables the cost of each bench and what was tried. Since
+the qualifier's wrapper keeps trtol at 7, the RF benches read the detector's
+response low (about 10% on the chain's baseband at tt against trtol 1); the
+settings that read it within 2% cost more CPU, and the item is listed in
+`signoff/pending`.
 
 ## Ports
 
