@@ -73,7 +73,7 @@ hysteresis    back down
 comp_delay    a step of the reference 5 mV past the threshold
 noise_white,  ``.noise`` at OUT from 100 Hz to 100 kHz, divided by the model's
 noise_kf      own band and fitted with white + kf/f
-t_bias_ok     not from these runs: 15.2 us, the bias block's own start-up at tt
+t_bias_ok     not from these runs: 14.2 us, the bias block's own start-up at tt
 ============= ===================================================================
 
 The gates are driven at a twentieth of the carrier to save steps. At tt the

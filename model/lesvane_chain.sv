@@ -36,7 +36,7 @@ module lesvane_chain #(
   real threshold   = 21.5e-3;   // OUT swing from rest to the comparator trip (.dc sweep)
   real hysteresis  = 4.0e-3;    // rising less falling threshold (.dc sweep)
   real comp_delay  = 1.0e-6;    // comparator delay at 5 mV overdrive (tran)
-  real t_bias_ok   = 15.2e-6;   // EN to BIAS_OK (bench/block/bias_startup.spice, tt)
+  real t_bias_ok   = 14.2e-6;   // EN to BIAS_OK (signoff sim bench/block/blocks.toml bias_startup, tt)
   real noise_white = 0.0;       // white noise at VS_SIG - VS_REF, V^2/Hz (.noise fit)
   real noise_kf    = 0.0;       // flicker noise at VS_SIG - VS_REF, V^2 (S = kf/f) (.noise fit)
 
