@@ -11,8 +11,9 @@ hold the sizes, the reasons for them and each block's own figures:
 
 These notes keep what concerns the chain as a whole: the measured device
 figures that the budget assumed, the simulator settings that the figures depend
-on, and each design failure met, with its cause and fix. Every figure here is
-from the schematic with estimated wire loads; nothing is extracted yet.
+on, and each design failure met, with its cause and fix. Figures are from the
+schematic with estimated wire loads unless they name the extracted detector
+core.
 
 Measured device figures
 -----------------------
@@ -120,7 +121,161 @@ The RF testbenches leave the step to the truncation-error control with
 reltol = 1e-4, which reads the response 3.5% low (0.3 dB), on the safe side. A
 50 ps maximum step over a whole testbench run of 130 us would cost 2.6 million
 steps. With ngspice's default reltol of 1e-3 the response reads a fifth of its
-value, so reltol = 1e-4 is set for every testbench.
+value, so reltol = 1e-4 is set for every testbench. In the chain at trtol 7
+the same setting reads the response 5.6% low (next section).
+
+Time step of the RF testbenches
+-------------------------------
+
+Inside the burst the RF testbenches resolve the carrier, and ngspice's
+truncation-error control sets the step. With the qualifier's XSPICE elements
+in the circuit, ngspice uses the control variable ``xtrtol`` in place of trtol,
+and the cosimulation wrapper sets it to 7 (``.option xtrtol=7``). A ``set
+xtrtol`` in a deck's control section takes its place before the ``tran``, as
+the log line "Override trtol to 50 for xspice 'A' devices" confirms. The RF
+testbenches still run at trtol 7 and reltol 1e-4, because no setting tried
+below reads the response within 2% for less CPU time.
+
+The probe
+~~~~~~~~~
+
+Settings were compared on a short chain run. The probe is the deck that
+``signoff sim signoff/lesvane.toml wake_m50 --corner tt_025C_1v80 --samples 0``
+writes (extracted detector core, the other blocks schematic, the qualifier in
+cosimulation), with ``pdbm=-56``, ``burst_len=2.5u``, ``tran 20n 122.5u 118u
+200n`` and the control lines of each row, run by ``ngspice -b``. It stops at
+119.9 us to print ``rusage all`` and then resumes, so the burst's iterations
+are the difference of the two counts. Iterations do not depend on the load of
+the machine, which changed the seconds of equal runs by up to a factor of two
+here.
+The response is the mean of VS_SIG - VS_REF from 121.4 to 122.4 us less its
+mean from 119 to 120 us. The gate swing is the carrier amplitude of a
+least-squares fit to v(RFP) - v(RFN) over the same microsecond, each point
+weighted by the time it spans.
+
+A maximum step holds for the whole run, and 25 ps over the 120 us before the
+burst would cost about 5 million steps. The reference therefore paces the burst
+alone. Two sine sources at three times the carrier (1.30176 GHz, 2 V offset,
+1 V amplitude, 90 degrees apart, from 120 us) each drive a 1 pF capacitor that
+connects to nothing else, and their truncation error holds every step of the
+burst under 18 ps at trtol 1 and reltol 1e-5. Without the sources the same
+tolerances take steps of up to 36 ps and read 0.2% lower, so the reference has
+converged.
+
+At -56 dBm (tt, extracted core):
+
+============================================== ========= ======== ========= ==========
+Setting                                        Response  Against  Gate      Burst
+                                               mV        ref.     swing mV  iterations
+============================================== ========= ======== ========= ==========
+reference, steps under 18 ps                   0.4380    -        17.314    453 787
+trtol 1, reltol 1e-5                           0.4372    -0.2%    17.314    351 687
+present, trtol 7, reltol 1e-4                  0.4132    -5.6%    16.981    79 457
+xtrtol 50, reltol 1e-5                         0.4293    -2.0%    17.121    101 243
+xtrtol 17, reltol 3e-5                         0.4280    -2.3%    17.111    95 198
+xtrtol 20, reltol 1e-5, chgtol 1e-12           0.4341    -0.9%    17.200    100 512
+xtrtol 50, reltol 1e-5, chgtol 1e-12           0.4215    -3.8%    16.918    81 170
+xtrtol 1, reltol 3e-5, chgtol 1e-11            0.4325    -1.2%    17.202    96 302
+xtrtol 2, reltol 3e-5, chgtol 1e-11            0.4248    -3.0%    17.020    81 940
+xtrtol 3, reltol 3e-5, chgtol 1e-11            0.4149    -5.3%    16.813    74 639
+reltol 3e-5, xtrtol 120 from 119.9 us, paced   0.4225    -3.5%    17.033    81 748
+============================================== ========= ======== ========= ==========
+
+The last row runs at xtrtol 7 until 119.9 us, where the control section
+stops, sets ``xtrtol=120`` and resumes, and the reference's two sources pace
+the burst. Only ``xtrtol`` takes effect there. ngspice reads it again on
+``resume``, while an ``option`` line at the stop left the running analysis's
+reltol as it was.
+
+What the rows show:
+
+- Most of the error is in the gate swing. The trapezoidal rule lowers the
+  simulated resonance of the match's tank as the step grows, and the match is
+  tuned at its peak, so the swing falls and the response falls with its
+  square. At reltol 1e-4 the response reads about 2% lower again than its
+  swing gives.
+- The swing follows closely the number of accepted points in the burst,
+  whichever setting sets it. A response within 2% needs about 29 000 of them in the
+  2.6 us, where the present setting takes 25 000.
+- ngspice rejects 21 to 28% of the points at every setting. The inductors'
+  limit on the step swings through each carrier cycle, and a step that has to
+  shrink by more than 10% is redone. chgtol puts a floor under the inductors'
+  tolerance where their flux crosses zero, but the share of rejected points
+  stayed at 22 to 27%. Pacing does not help either,
+  because sources that hold the step near 100 ps must run near the carrier,
+  and the limit then swings with their own cycle.
+- Every setting within 2% therefore costs 21 to 27% more iterations in the
+  burst than the present one.
+
+At -70 dBm (the same probe with ``pdbm=-70``):
+
+============================================== ========= ======== ========= ==========
+Setting                                        Response  Against  Gate      Burst
+                                               uV        ref.     swing mV  iterations
+============================================== ========= ======== ========= ==========
+reference, steps under 18 ps                   17.43     -        3.455     378 781
+present, trtol 7, reltol 1e-4                  15.12     -13.3%   3.388     70 321
+xtrtol 50, reltol 1e-5                         15.69     -10.0%   3.415     79 586
+xtrtol 20, reltol 1e-5                         16.72     -4.1%    3.446     122 805
+xtrtol 20, reltol 1e-5, chgtol 1e-12           15.57     -10.7%   3.344     64 123
+============================================== ========= ======== ========= ==========
+
+Here the response reads far lower than its swing explains, by 0.6 to 1.6 uV
+or 4 to 9% of the response, most at the present setting. A chgtol of 1e-12
+lengthens the step at this level (median 109 ps, against 77 ps at -56 dBm),
+because the inductors' flux then stays below the floor everywhere. The
+baseband of ``burst_m70`` therefore reads low at every setting tried. Its row
+counts WAKE pulses, and at tt the baseband (1.3 mV) stays far below the
+chain's threshold (20.8 mV).
+
+The testbenches at xtrtol 20, reltol 1e-5, chgtol 1e-12
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This setting costs about as much as xtrtol 50 at -56 dBm and reads closer, so
+the four RF testbenches were run once with ``set xtrtol=20`` and ``option
+reltol=1e-5 chgtol=1e-12`` in their control section (``signoff sim
+signoff/lesvane.toml BENCH --corner CORNER --samples 0``, extracted detector
+core, the other blocks schematic). Every row was met:
+
+============ ============== ==================== ==================== ========
+Bench        Corner         This setting         Last whole run       CPU, min
+============ ============== ==================== ==================== ========
+wake_m56     tt_025C_1v80   16.0 us, 37.2 mV     16.0 us, 35.4 mV     20.3
+wake_m56     ss_n20C_1v62   15.0 us, 39.0 mV     16.0 us, 38.2 mV     17.9
+wake_m56     ff_085C_1v98   18.0 us, 33.3 mV     19.0 us, 31.7 mV     27.1
+wake_m50     tt_025C_1v80   11.0 us              12.0 us              18.2
+wake_m50     ss_n20C_1v62   11.0 us              11.0 us              18.3
+wake_m50     ff_085C_1v98   12.0 us              12.0 us              20.6
+burst_m70    tt_025C_1v80   0, 1.31 mV           0, 1.27 mV           40.4
+burst_m70    ss_n20C_1v62   0, 1.74 mV           0, 1.66 mV           36.1
+burst_m70    ff_085C_1v98   0, 1.04 mV           0, 1.07 mV           38.1
+wake_en      tt_025C_1v80   16.0 us, 37.3 mV     16.0 us              20.7
+============ ============== ==================== ==================== ========
+
+The figure is the row's (WAKE delay, or WAKE pulses for ``burst_m70``) and
+the baseband swing at OUT where the bench prints it. CPU is ngspice's total
+analysis time of the run. These ten runs shared the machine with other
+simulations (load average 5 to 10 on 8 cores) and took together 258
+core-minutes, against 184 in the last whole run, so the sum says little about
+the setting itself. Two pairs were therefore run with both runs of a pair at
+the same time, each by ``ngspice -b`` on the deck that ``signoff sim`` had
+written, with ``rusage all`` in place of ``rusage time``:
+
+=========================== ============ ========== ======== ==================
+Run, tt                     Iterations   Rejected   CPU, s   Figures
+=========================== ============ ========== ======== ==================
+``burst_m70``, present      1 008 376    140 512    1290     0, 1.27 mV
+``burst_m70``, this setting 938 391      121 465    1315     0, 1.31 mV
+``wake_en``, present        530 263      64 531     736      16.0 us, 35.5 mV
+``wake_en``, this setting   666 885      55 816     970      16.0 us, 37.3 mV
+=========================== ============ ========== ======== ==================
+
+At -70 dBm the setting costs about as much as the present one, and at
+-56 dBm a quarter to a third more. Scaled by these pairs, the RF testbenches
+of the last whole run would take 205 to 218 core-minutes in place of 184. The
+setting raises the -56 dBm baseband by 2 to 5% and brings WAKE up to 1 us
+earlier, so the wake rows are a little pessimistic at the present setting. The
+RF testbenches keep it, and the open item ``rf_step_control`` stands.
 
 Simulator settings
 ------------------
@@ -284,7 +439,8 @@ failures met inside a single block.
   against 35.5 mV and 16.0 us at trtol 1 (``signoff sim signoff/lesvane.toml
   wake_m56 --corner tt_025C_1v80``, schematic). At ``xtrtol=3`` it reads
   34.47 mV and 17.0 us, but ``startup`` at ss, 85 C, 1.62 V stalled, so 7 is
-  kept and the RF figures read about 10% low. This is open.
+  kept and the RF figures read about 10% low. This is open. The settings
+  tried since are in Time step of the RF testbenches.
 - **Bare EN edge at ff still fragile.** With trtol at 7, the RF testbench at
   ff_085C_1v98 still stopped or stalled at 5 of 6 EN times tried, mostly
   0.62 us after the edge, on a bridge branch or the clock source. Two parts of
@@ -304,6 +460,13 @@ failures met inside a single block.
   at tt, with the -56 dBm burst 150 us after the edge, WAKE comes 18.0 us
   after the burst starts and the baseband is 32.0 mV (``signoff sim
   signoff/lesvane.toml wake_en --corner tt_025C_1v80``, schematic).
+- **Detector response read low at -70 dBm.** The chain probe at -70 dBm reads
+  VS_SIG - VS_REF 13.3% below a run with steps under 18 ps at the present
+  setting, and 4.1% below at xtrtol 20 and reltol 1e-5, more than the gate
+  swing explains (Time step of the RF testbenches). The error falls as the
+  step shrinks, and its cause is not known. Not fixed, because the setting
+  with the least error cost 75% more iterations in the burst, and
+  ``burst_m70`` counts WAKE pulses with its baseband far below the threshold.
 - **d_cosim stopped on a time reversal.** As above; fixed by the 1 ns
   precision.
 - **The wake testbenches misread WAKE at ff.** The run stopped when WAKE passed
