@@ -75,9 +75,9 @@ beside it for most of its length. That is over the 45-minute aim and the
 60-minute bound;
 `doc/design_notes.rst` tables the cost of each bench and what was tried. Since
 the qualifier's wrapper keeps trtol at 7, the RF benches read the detector's
-response low (about 10% on the chain's baseband at tt against trtol 1); the
-settings that read it within 2% cost more CPU, and the item is listed in
-`signoff/pending`.
+response low (5.6% at -56 dBm on a short chain probe at tt against a finely
+paced reference); the settings that read it within 2% cost 21 to 27% more
+iterations in the burst, and the item is listed in `signoff/pending`.
 
 ## Ports
 
