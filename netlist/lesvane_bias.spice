@@ -6,13 +6,13 @@ XMENN en_b EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1
 
 * BETA MULTIPLIER
 * MN1 and MP1 are the VBN and VBP reference units themselves. MN2 is four separate units
-* over R1 (about 224 kohm), which sets 250 nA in each branch at tt_025C_1v80.
+* over R1 (about 230 kohm), which sets 250 nA in each branch at tt_025C_1v80.
 XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2A VBP VBN degen VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2B VBP VBN degen VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2C VBP VBN degen VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2D VBP VBN degen VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR1 degen VSS VSS sky130_fd_pr__res_high_po_0p35 l=230
+XR1 degen VSS VSS sky130_fd_pr__res_high_po_0p35 l=236
 XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -46,11 +46,12 @@ XMSE kick EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd
 
 * DETECTOR GATE REPLICA
 * One detector finger at the detector's 250 nA a finger, its bulk on its source, over a
-* diode-connected unit that is also the VBN_DET line. VG then follows the detector's Vgs
+* diode-connected tail unit of the detector (W=5 L=20), which is the VBN_DET line. Each
+* tail unit then carries the finger's own current, and VG follows the detector's Vgs
 * plus its tail's headroom over corners.
 XMP3 VG VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGR VG VG VBN_DET VBN_DET sky130_fd_pr__nfet_01v8_lvt W=5 L=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMGD VBN_DET VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGD VBN_DET VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCVG VG VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * POWER-DOWN
