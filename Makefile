@@ -77,9 +77,11 @@ plots:
 	$(PYTHON) doc/datasheet_table.py build/signoff doc/datasheet_table.rst --label "$(RUN_LABEL)"
 
 # DEMO
+# The committed doc/wake_m56.png comes from `make plots` on a whole run, never from here.
 demo: all
 	signoff sim signoff/lesvane.toml wake_m56 --corner $(CORNER)
-	$(PYTHON) doc/plot_wake.py build/signoff/lesvane.sim.wake_m56/spec/wake_m56/$(CORNER)/wake_m56.csv doc/wake_m56.png
+	mkdir -p build/plots
+	$(PYTHON) doc/plot_wake.py build/signoff/lesvane.sim.wake_m56/spec/wake_m56/$(CORNER)/wake_m56.csv build/plots/wake_m56_$(CORNER).png
 
 clean:
 	rm -rf build

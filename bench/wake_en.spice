@@ -13,14 +13,18 @@ tran 20n 190u 0 200n
 
 * WAKE DELAY
 * VDD is up from time zero and EN rises at 5 us. WAKE is watched from time zero,
-* through the EN edge, so a WAKE before the burst at 155 us gives a negative
-* delay, and no WAKE gives the 35 us window watched.
-meas tran supply avg v(VDD) from=145u to=155u
+* through the EN edge, and no WAKE gives the 35 us window watched.
+let supply = vecmax(v(VDD))
 let low = v(WAKE) lt supply/2
 let first = vecmin(time + low)
 let wake_delay_us = (first - 155e-6)*1e6
 if first ge 1
   let wake_delay_us = 35
+end
+* A WAKE before the burst stops the run early and reads 1000 us, which fails
+* every wake row, where a negative delay would pass a maximum.
+if first lt 155e-6
+  let wake_delay_us = 1000
 end
 echo "wake_delay_us = $&wake_delay_us"
 

@@ -13,15 +13,19 @@ stop when v(WAKE) gt 1.45
 tran 20n 155u 0 200n
 
 * WAKE DELAY
-* EN rises with the supply, and WAKE is counted from the first supply edge, so
-* a WAKE before the burst at 120 us gives a negative delay, and no WAKE gives the
-* 35 us window watched.
-meas tran supply avg v(VDD) from=110u to=120u
+* EN rises with the supply, and WAKE is counted from the first supply edge. No
+* WAKE gives the 35 us window watched.
+let supply = vecmax(v(VDD))
 let low = v(WAKE) lt supply/2
 let first = vecmin(time + low)
 let wake_delay_us = (first - 120e-6)*1e6
 if first ge 1
   let wake_delay_us = 35
+end
+* A WAKE before the burst stops the run early and reads 1000 us, which fails
+* every wake row, where a negative delay would pass a maximum.
+if first lt 120e-6
+  let wake_delay_us = 1000
 end
 echo "wake_delay_us = $&wake_delay_us"
 

@@ -118,8 +118,8 @@ prints `signoff/pending`. The configurations are:
 | `signoff/lesvane_detector.toml` | analog | the drawn detector core alone: DRC, LVS, extraction, its response at -56 dBm and the match's tuning |
 | `signoff/lesvane_crossed.toml` | models | start-up at the crossed corner ss, 85 C, 1.62 V |
 
-`make demo` runs the -56 dBm chain at the typical corner and plots OUT and
-WAKE. `make layout` writes the detector core to
+`make demo` runs the -56 dBm chain at the typical corner and plots OUT,
+COMP and WAKE to `build/plots/`. `make layout` writes the detector core to
 `build/layout/lesvane_detector.gds`. `make plots`, after `make signoff`, redraws
 the datasheet's curves from that run. The block decks under `bench/block/` run
 one at a time through their own configuration, for example
