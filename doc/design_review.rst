@@ -6,7 +6,9 @@ specification, the plan and the locked limits. A second review of the plan
 added two cases (S1 and S2). The landed first cut was then reviewed by reading
 its netlists and running its benches outside CI (R10 to R12), and the remaining
 plan for the drawn core, the model and the CI budget was reviewed against the
-landed netlists (R13 to R17). Each finding below was reproduced, the plan
+landed netlists (R13 to R17). The built chain was reviewed last, by reading its
+netlists, testbenches, model and notes and working each case from its own
+recorded figures (R18 to R22). Each finding below was reproduced, the plan
 was fixed, and no limit was eased. The last column names the run that covers
 the finding now; where that run is still to come, it says so.
 
@@ -182,8 +184,63 @@ the finding now; where that run is still to come, it says so.
      - Crossed corners: the chain's threshold runs from 17.1 mV (ss, -20 C,
        passives low) to 25.4 mV (ff, 85 C, passives high), following absolute
        temperature, while the detector's response falls with it; at
-       ss_085C_1v62 the -56 dBm wake keeps 2.0 dB of margin.
+       ss_085C_1v62 the -56 dBm wake keeps 1.0 dB of input power (30.9 mV
+       against 24.6 mV, 10 log10 of the ratio, because baseband is
+       proportional to input power).
      - serious
-     - None yet; the comparator's threshold is listed.
-     - ``signoff/pending`` (comparator_threshold_drift); crossed-corner runs
-       in ``doc/design_notes.rst``
+     - As R20.
+     - As R20
+   * - R18
+     - A bare EN edge with the supply up drives VS_SIG, VS_REF and the OTA's
+       inputs up to 0.5 V above VDD at ff_085C_1v98 and ss_085C_1v62. In
+       power-down VS_SIG floats near VDD and VS_REF near VSS, so the two Cin
+       arrays hold 1.8 V apart, and the start-up kick lifts the OTA's TAIL,
+       which carries the input devices' bulk. In silicon that forward-biases
+       the fingers' drains and the p-well to deep n-well junction.
+     - serious
+     - @R18_FIX@
+     - ``wake_en`` (rail_excursion_v, project row ``en_edge_rails``) at the
+       three corners and at ss_085C_1v62 in ``signoff/lesvane_crossed.toml``
+   * - R19
+     - Each comparator decision kicks VREF by up to 10 mV and VBN by 35 mV,
+       more than the hysteresis (2.3 mV at ss_n20C_1v62, 1.05 mV on the worst
+       of 30 samples), so COMP chatters at its trip and the qualifier never
+       sees 8 consecutive samples.
+     - serious
+     - @R19_FIX@
+     - ``comparator_lines`` (project rows ``comparator_chatter`` and
+       ``comparator_kick``) at three corners; a chain wake at ff_085C_1v98
+       with the peak just past the trip, in ``doc/design_notes.rst``
+   * - R20
+     - The hot-corner margin is about 1 dB of input power, not 2 dB. The
+       width-ratio threshold follows absolute temperature while the
+       detector's responsivity falls as 1/T.
+     - serious
+     - @R20_FIX@
+     - ``threshold`` (project row ``wake_threshold``, the model's threshold
+       in dBm) at three corners and at ss_085C_1v62; ``wake_m56`` at
+       ss_085C_1v62 in ``signoff/lesvane_crossed.toml``
+   * - R21
+     - ``model_agreement`` read OUT 6 us into the burst, where the low-pass
+       pole sets the reading, so it passed a model whose amplitude was 18%
+       high.
+     - serious
+     - @R21_FIX@
+     - ``agreement`` (``model_agreement``) and its planted fault
+   * - R22
+     - The detector tails (W=5 L=20) mirrored a W=1 L=4 reference, so each
+       finger ran at 410 nA and the detector drew 4.9 uA against 3 uA.
+     - minor
+     - The VBN_DET reference is a tail unit of its own (W=5 L=20), and R1 was
+       lengthened from 230 to 236 um for 250 nA a branch at tt. The
+       detector draws 2.98 uA at tt on the bias block's own lines.
+     - ``current`` (detector_ua, project row ``detector_current``)
+   * - M1
+     - A WAKE before the burst stopped a wake testbench before the window
+       that read the supply, so the figure went missing instead of failing,
+       and a negative delay would have passed a maximum.
+     - minor
+     - The supply is read as the run's highest VDD, and a WAKE before the
+       burst prints 1000 us.
+     - ``wake_m56``, ``wake_m50``, ``wake_en``; one run of ``wake_m50`` with
+       the burst at 80 us, in ``doc/design_notes.rst``

@@ -62,11 +62,11 @@ XMDQ ok_sense en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1
 
 * BIAS_OK SOURCE
 * About an eighth of the VBN_DET current, which flows only once VG has charged, through a
-* cascode on VREF, which passes it only once VREF is near its working level. Two W=2 L=16
-* in series against the W=5 L=20 reference give the current that one W=1 L=16 pair gave
-* against the earlier W=1 L=4 one; narrower units fell short and BIAS_OK never rose.
-XMOC1 ok_foot VBN_DET ok_stack VSS sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOC2 ok_stack VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode on VREF, which passes it only once VREF is near its working level. Two W=2 L=20
+* in series copy the W=5 L=20 tail unit; a narrower device loses most of its current to
+* the narrow-width effect, and then BIAS_OK never rose.
+XMOC1 ok_foot VBN_DET ok_stack VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOC2 ok_stack VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOR ok_mirror VREF ok_foot VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOD ok_mirror ok_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

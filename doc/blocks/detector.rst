@@ -3,7 +3,7 @@ Detector and front end
 
 The detector is a source-coupled pair of low-threshold NMOS fingers in weak inversion. Its gates take RFP and RFN, and its common source is VS_SIG. A dummy pair of the same devices, with both gates on VG, gives VS_REF. Each pair sits in isolated p-well over deep n-well with the well tied to its common source, so the source moves by v^2/(16 n UT) for a differential peak swing v. Each tail is six long units at the W/L of the VBN_DET unit. VS_SIG and VS_REF go to the amplifier through 5 pF on each side, so the untrimmed offset between them is blocked and only the matching of the two pairs matters.
 
-All figures below are from the schematic (``netlist/lesvane_detector.spice``) in ngspice-45 with the sky130A models. Hand runs use the kit's ``tt``, ``ss`` and ``ff`` sections, which carry nominal resistor and capacitor models, so the res and cap high and low settings of the project corners were not applied. No mismatch run, no signoff run and no extracted layout has been simulated yet.
+All figures below are from the schematic (``netlist/lesvane_detector.spice``) in ngspice-45 with the sky130A models. Hand runs use the kit's ``tt``, ``ss`` and ``ff`` sections, which carry nominal resistor and capacitor models, so the res and cap high and low settings of the project corners were not applied. The figures of the drawn core, extracted and run by signoff at the project corners, are under "Drawn core" below, and the chain figures with mismatch are in the README.
 
 Ports
 -----
@@ -45,9 +45,9 @@ Devices
    * - XTS, XTR
      - tails, six units each, one instance with mult=6
      - nfet_01v8 W=5 L=20
-     - about 410 nA a unit, 2.5 uA a tail
+     - 250 nA a unit, 1.5 uA a tail
 
-Every finger is its own instance, so each has its own mismatch draw. The finger of W=5 L=0.25 at 250 nA is the detector's unit device, and the bias replica uses exactly one of them. Short fingers keep the gate small (about 14 fF a gate), and the low-threshold device carries about a fifth of the flicker noise of nfet_01v8 at the same size, with the same gate capacitance and about 0.5 dB more response. The tail units have the W/L of the W=1 L=4 VBN_DET unit that they mirror, at L=20 so that their flicker current is small against the pair's gm. The W=5 L=20 tail unit carries more than its W=1 L=4 reference: the two pairs draw 4.92 uA at tt from the bias block's VBN_DET (an operating point of the bias block and the detector alone, with the sense gates on VG), about 410 nA a unit, against the 3 uA of the plan's budget. The listening current of the whole macro is 11.6 uA at tt, against 20 uA. The tails' own mismatch only moves the DC between VS_SIG and VS_REF, which the amplifier blocks, so each tail is one instance with ``mult=6 m=6``, which keeps the averaged spread. VS_SIG, VS_REF, the dummy gate line and each sense gate line carry wire estimates of 5, 5, 3 and 5 fF.
+Every finger is its own instance, so each has its own mismatch draw. The finger of W=5 L=0.25 at 250 nA is the detector's unit device, and the bias replica uses exactly one of them. Short fingers keep the gate small (about 14 fF a gate), and the low-threshold device carries about a fifth of the flicker noise of nfet_01v8 at the same size, with the same gate capacitance and about 0.5 dB more response. The tail units are at L=20 so that their flicker current is small against the pair's gm, and the VBN_DET reference in the bias block is one of the same W=5 L=20 units, diode-connected. The two pairs draw 2.98 uA at tt from the bias block's VBN_DET (``signoff sim`` of a deck holding the bias block and the detector alone, sense gates on VG, schematic), 2.43 uA at ss_n20C_1v62 and about 3.9 uA at ff_085C_1v98, where the beta multiplier's current is highest. The per-block currents of the whole chain are printed by the ``current`` testbench. The tails' own mismatch only moves the DC between VS_SIG and VS_REF, which the amplifier blocks, so each tail is one instance with ``mult=6 m=6``, which keeps the averaged spread. VS_SIG, VS_REF, the dummy gate line and each sense gate line carry wire estimates of 5, 5, 3 and 5 fF.
 
 The p-well to deep n-well junctions are not in the schematic. Magic extracts them only as capacitance (about 17 fF for 144 um2), and as diodes they would add two devices that the layout cannot show.
 
