@@ -392,9 +392,27 @@ response is least and the comparator's threshold near its highest (the same
 ``/tmp`` configuration with the detector extracted, ``signoff sim CONFIG
 wake_m56 --corner ss_085C_1v62 --samples 0``, 852 s of one core). WAKE came
 22.0 us after the burst started, against 30 us, with 30.9 mV of baseband at
-OUT against the chain's 24.6 mV threshold there, a margin of 2.0 dB. At tt the
-same figures are 35.4 mV against 20.8 mV (the mean of the 30 ``offset``
-samples of the whole run), 4.6 dB.
+OUT against the chain's 24.6 mV threshold there. Baseband is proportional to
+input power, so that is a margin of 10 log10(30.9/24.6) = 1.0 dB of input
+power. At tt the same figures are 35.4 mV against 20.8 mV (the mean of the 30
+``offset`` samples of the whole run), 2.3 dB. These runs were made before the
+repairs of the review of the built chain; the present figures are under
+"Margin at 85 C" below.
+
+A WAKE before the burst
+-----------------------
+
+``wake_m56``, ``wake_m50`` and ``wake_en`` stop once WAKE rises. A WAKE before
+the burst used to stop the run before the window in which the testbench read
+the supply, so the figure went missing instead of failing, and a negative delay
+would have passed the rows' maximum. The testbenches now read the supply as the
+run's highest VDD and print 1000 us for a WAKE before the burst. One run of
+``wake_m50`` with the burst moved to 100 us, after the fast phase ends but
+before the 120 us that the testbench counts from (``signoff sim
+signoff/lesvane.toml wake_m50 --corner tt_025C_1v80 --samples 0 --at
+t_burst=100u``, schematic), printed 1000 us and missed the row. With the burst
+at 80 us, inside the fast phase, the chain did not wake at all and the run
+printed 35 us, also a miss.
 
 Design failures
 ---------------
