@@ -24,7 +24,7 @@ RMONITOR MONITOR_FILTERED 0 1meg
 CMONITOR MONITOR_FILTERED 0 0.5p
 XBIAS VDD_BIAS 0 EN VG VREF VBN_DET VBP VBN BIAS_OK lesvane_bias
 XDET VDD 0 RFP RFN VG VBN_DET VS_SIG VS_REF lesvane_detector
-XOTA VDD 0 VS_SIG VS_REF VREF OTA_RST OTA_FAST VBP VBN OUT lesvane_ota
+XOTA VDD 0 VS_SIG VS_REF VREF OTA_RST OTA_FAST VBP VBN VBN_DET EN OUT lesvane_ota
 XCMP VDD 0 VREF OUT VBP VBN COMP lesvane_comparator
 XQUAL VDD 0 CLK EN BIAS_OK COMP OTA_RST OTA_FAST WAKE qualifier_cosim
 CWAKE WAKE 0 20f
@@ -48,7 +48,7 @@ XDET_TWIN VDD 0 RFP_TWIN RFN_TWIN VG_TWIN VBN_DET_TWIN VS_SIG_TWIN VS_REF_TWIN l
 RRESET_TWIN VDD OTA_RST_TWIN 1k
 VFAST_TWIN FAST_TWIN 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 RFAST_TWIN FAST_TWIN OTA_FAST_TWIN 1k
-XOTA_TWIN VDD 0 VS_SIG_TWIN VS_REF_TWIN VREF_TWIN OTA_RST_TWIN OTA_FAST_TWIN VBP_TWIN VBN_TWIN OUT_TWIN lesvane_ota
+XOTA_TWIN VDD 0 VS_SIG_TWIN VS_REF_TWIN VREF_TWIN OTA_RST_TWIN OTA_FAST_TWIN VBP_TWIN VBN_TWIN VBN_DET_TWIN EN_TWIN OUT_TWIN lesvane_ota
 XCMP_TWIN VDD 0 VREF_TWIN OUT_TWIN VBP_TWIN VBN_TWIN COMP_TWIN lesvane_comparator
 XLOAD_TWIN COMP_TWIN 0 0 VDD VDD COMP_N_TWIN sky130_fd_sc_hd__inv_1
 XLOADOK_TWIN BIAS_OK_TWIN 0 0 VDD VDD BIAS_OK_N_TWIN sky130_fd_sc_hd__inv_1

@@ -5,7 +5,7 @@ XRF RFP RFN VG front_end pdbm={pdbm} ton={t_burst} toff={t_burst + burst_len}
 
 .control
 set num_threads=1
-save v(VDD) v(WAKE) v(XMACRO.OUT)
+save v(VDD) v(WAKE) v(XMACRO.OUT) v(XMACRO.VS_SIG) v(XMACRO.VS_REF) v(XMACRO.XOTA.INN) v(XMACRO.XOTA.INP) v(XMACRO.VREF)
 * The run stops once WAKE passes 1.45 V, above half of every corner's supply.
 stop when v(WAKE) gt 1.45
 * A 200 ns step ceiling; clock edges and the carrier set shorter steps where needed.
@@ -29,6 +29,22 @@ meas tran rest avg v(XMACRO.OUT) from=145u to=155u
 meas tran lowest min v(XMACRO.OUT) from=155u
 let baseband_mv = (rest - lowest)*1e3
 echo "baseband_mv = $&baseband_mv"
+
+* RAIL EXCURSION
+* How far any of the six nodes passes above VDD or below VSS over the run, zero when
+* all stay inside.
+let rail_excursion_v = 0
+foreach node XMACRO.VS_SIG XMACRO.VS_REF XMACRO.XOTA.INN XMACRO.XOTA.INP XMACRO.OUT XMACRO.VREF
+  let above = vecmax(v($node) - v(VDD))
+  let below = vecmax(-v($node))
+  if above gt rail_excursion_v
+    let rail_excursion_v = above
+  end
+  if below gt rail_excursion_v
+    let rail_excursion_v = below
+  end
+end
+echo "rail_excursion_v = $&rail_excursion_v"
 rusage time
 .endc
 .end

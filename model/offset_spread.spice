@@ -17,7 +17,7 @@ RFAST LOW OTA_FAST 1k
 XRF RFP RFN VG front_end_silent
 XBIAS VDD 0 EN VG VREF VBN_DET VBP VBN BIAS_OK lesvane_bias
 XDET VDD 0 RFP RFN VG VBN_DET VS_SIG VS_REF lesvane_detector
-XOTA VDD 0 VS_SIG VS_REF VREF OTA_RST OTA_FAST VBP VBN OUT lesvane_ota
+XOTA VDD 0 VS_SIG VS_REF VREF OTA_RST OTA_FAST VBP VBN VBN_DET EN OUT lesvane_ota
 XCMP VDD 0 CMP_REF OUT VBP VBN COMP lesvane_comparator
 XLOAD COMP 0 0 VDD VDD COMP_N sky130_fd_sc_hd__inv_1
 

@@ -31,15 +31,16 @@ RSIG_DOWN SREF_SRC SIG_DOWN 24k
 RSREF_DOWN SREF_SRC SREF_DOWN 24k
 
 * OTA, SLOW AND FAST
-XSLOW VDD 0 SIG_SLOW SREF_SLOW REF_SLOW OTA_RST FAST_OFF VBP VBN OUT_SLOW lesvane_ota
+XSLOW VDD 0 SIG_SLOW SREF_SLOW REF_SLOW OTA_RST FAST_OFF VBP VBN VBN VDD OUT_SLOW lesvane_ota
 CCOMP_SLOW OUT_SLOW 0 20f
-XFAST VDD 0 SIG_FAST SREF_FAST REF_FAST OTA_RST FAST_ON VBP VBN OUT_FAST lesvane_ota
+XFAST VDD 0 SIG_FAST SREF_FAST REF_FAST OTA_RST FAST_ON VBP VBN VBN VDD OUT_FAST lesvane_ota
 CCOMP_FAST OUT_FAST 0 20f
 
 * OTA, POWERED DOWN
-* Its own supply, with VBP at VDD and VBN at VSS as lesvane_bias leaves them.
+* Its own supply, with VBP at VDD and VBN, VBN_DET and EN at VSS as the chain
+* leaves them.
 VDOWN VDD_DOWN 0 {vdd}
-XDOWN VDD_DOWN 0 SIG_DOWN SREF_DOWN REF_DOWN OTA_RST FAST_OFF VDD_DOWN 0 OUT_DOWN lesvane_ota
+XDOWN VDD_DOWN 0 SIG_DOWN SREF_DOWN REF_DOWN OTA_RST FAST_OFF VDD_DOWN 0 0 0 OUT_DOWN lesvane_ota
 
 .control
 set num_threads=1

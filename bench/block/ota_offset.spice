@@ -25,7 +25,7 @@ VSREF SREF_SRC 0 0.4
 RSREF SREF_SRC VS_REF 24k
 
 * OTA
-XOTA VDD 0 VS_SIG VS_REF VREF OTA_RST OTA_FAST VBP VBN OUT lesvane_ota
+XOTA VDD 0 VS_SIG VS_REF VREF OTA_RST OTA_FAST VBP VBN VBN VDD OUT lesvane_ota
 CCOMP OUT 0 20f
 
 .control
