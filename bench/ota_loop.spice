@@ -36,8 +36,8 @@ XINV_BAND COMP_BAND 0 0 VDD VDD COMP_N_BAND sky130_fd_sc_hd__inv_1
 * The two halves of lesvane_ota are joined through the injection point, so
 * the loop keeps its operating point (Middlebrook's double injection).
 XAMP_LOOP VDD 0 INP_LOOP INN_LOOP AMP_LOOP VBP VBN lesvane_ota_amplifier
-XFB_LOOP VDD 0 SIG_LOOP SREF_LOOP VREF RESET_OFF FAST_OFF VBP VBN INP_LOOP INN_LOOP OUT_LOOP lesvane_ota_feedback
-XHOLD_LOOP VDD 0 EN VBP SIG_LOOP SREF_LOOP VBN_DET VREF OUT_LOOP lesvane_ota_hold
+XFB_LOOP VDD 0 SIG_LOOP SREF_LOOP VREF RESET_OFF FAST_OFF VBP VBN EN_B_LOOP INP_LOOP INN_LOOP OUT_LOOP lesvane_ota_feedback
+XHOLD_LOOP VDD 0 EN VBP SIG_LOOP SREF_LOOP VBN_DET VREF OUT_LOOP EN_B_LOOP lesvane_ota_hold
 VINJ_LOOP OUT_LOOP AMP_LOOP dc 0 ac 0
 IINJ_LOOP 0 OUT_LOOP dc 0 ac 0
 XCMP_LOOP VDD 0 VREF OUT_LOOP VBP VBN COMP_LOOP lesvane_comparator
@@ -45,8 +45,8 @@ XINV_LOOP COMP_LOOP 0 0 VDD VDD COMP_N_LOOP sky130_fd_sc_hd__inv_1
 
 * RESET LOOP
 XAMP_RESET VDD 0 INP_RESET INN_RESET AMP_RESET VBP VBN lesvane_ota_amplifier
-XFB_RESET VDD 0 SIG_RESET SREF_RESET VREF RESET_ON FAST_OFF VBP VBN INP_RESET INN_RESET OUT_RESET lesvane_ota_feedback
-XHOLD_RESET VDD 0 EN VBP SIG_RESET SREF_RESET VBN_DET VREF OUT_RESET lesvane_ota_hold
+XFB_RESET VDD 0 SIG_RESET SREF_RESET VREF RESET_ON FAST_OFF VBP VBN EN_B_RESET INP_RESET INN_RESET OUT_RESET lesvane_ota_feedback
+XHOLD_RESET VDD 0 EN VBP SIG_RESET SREF_RESET VBN_DET VREF OUT_RESET EN_B_RESET lesvane_ota_hold
 VINJ_RESET OUT_RESET AMP_RESET dc 0 ac 0
 IINJ_RESET 0 OUT_RESET dc 0 ac 0
 XCMP_RESET VDD 0 VREF OUT_RESET VBP VBN COMP_RESET lesvane_comparator
