@@ -18,13 +18,15 @@ on its two nodes, so nothing outside the block can pull current out of it.
   threshold below VG when the OTA drags it down at enable (see the design failures). At
   rest it is off and moves VREF by at most 20 uV.
 - VG comes from a replica of one detector finger (W=5 L=0.25, bulk on source) at 250 nA
-  over one diode-connected W=1 L=4 unit, which is also the VBN_DET line. A 2 pF MIM
-  capacitor (32 by 32 um) filters it.
+  over one diode-connected tail unit of the detector (W=5 L=20), which is also the
+  VBN_DET line. A 2 pF MIM capacitor (32 by 32 um) filters it.
 - The start-up is a latch. EN low, or power-up with its two 50 fF capacitors, sets
   ``start`` high, and MSK then pulls VBP down until VBN is high enough for MSB to flip the
   latch. Once flipped the latch holds with no current. MSK is the device whose removal the
   start-up fault models.
 - EN low pulls VBN and VBN_DET to VSS and VBP to VDD, which turns off every branch.
+  The OTA then ties VS_SIG and VS_REF to VBN_DET and OUT to VREF, so VREF's power-down
+  level (0.1 to 0.2 V) is set by the leakage of OUT into R2 and MN3.
 
 BIAS_OK
 ~~~~~~~
@@ -32,8 +34,8 @@ BIAS_OK
 BIAS_OK is a current comparison on the node ``ok_sense``, followed by two kit
 ``inv_1`` cells.
 
-- The pull-up current is an eighth of the VBN_DET current (MOC, two W=1 L=16 units in
-  series). MGD only carries its current once MP3 has charged VG, so this source is zero
+- The pull-up current is about an eighth of the VBN_DET current (MOC1 to MOC3, three
+  W=2 L=20 in series against the W=5 L=20 tail unit). MGD only carries its current once MP3 has charged VG, so this source is zero
   while VG is still rising. It passes through MOR, a cascode with its gate on VREF, which
   starves it while VREF is well below its working level.
 - A PMOS mirror (W=1 L=16) turns it into the pull-up, which flows through a replica of
@@ -65,7 +67,7 @@ VDD, VSS     sup   supply
 EN           in    full-swing logic, high enables
 VG           out   detector gate bias, gates and capacitors only
 VREF         out   reference near 0.75 V, gates and capacitors only
-VBN_DET      out   NMOS unit line for the detector tails
+VBN_DET      out   NMOS unit line for the detector tails and the OTA's holds
 VBP          out   PMOS unit line, W=2 L=4 at 250 nA
 VBN          out   NMOS unit line, W=1 L=4 at 250 nA
 BIAS_OK      out   kit inverter output, high once the bias is up
@@ -173,22 +175,21 @@ Whole chain
 10 us with EN tied high): wake_count 0 in all 30 samples, watched_us 223 to 227 (OTA_RST
 falls 73 to 77 us after the ramp starts), excursion_mv at most 1.42.
 
-``signoff sim signoff/lesvane.toml startup``:
+``signoff sim signoff/lesvane.toml startup --corner CORNER --samples 0``, and
+``signoff sim signoff/lesvane_crossed.toml startup --corner ss_085C_1v62 --samples 0``:
 
-============== ============== ============== ============================================
-Corner         bias_start_us  ota_settle_us  Note
-============== ============== ============== ============================================
-tt_025C_1v80   15.4           65.0
-ss_n20C_1v62   18.2           69.0
-ff_085C_1v98   not measured   not measured   the deck stops at 0.5 us with "timestep too
-                                             small" on its node MONITOR, with this netlist
-                                             and with the previous one
-============== ============== ============== ============================================
+============== ============== ==============
+Corner         bias_start_us  ota_settle_us
+============== ============== ==============
+tt_025C_1v80   19.5           69.0
+ss_n20C_1v62   26.5           77.0
+ff_085C_1v98   14.6           64.0
+ss_085C_1v62   25.2           75.0
+============== ============== ==============
 
-At ff the previous form of the startup deck, which reads the probe current without a
-filter, gave bias_start_us 93.0 and ota_settle_us 68.0 with this netlist. Its
-bias_start_us there is set by a short step of the bias current about 25 us after
-OTA_RST falls, when the fast phase ends, and not by the start-up.
+The deck no longer stops at ff_085C_1v98. bias_start_us is longer than the 15.4 and
+18.2 us of the earlier netlist at tt and ss, well inside its 100 us. The cause was not
+traced.
 
 Design failures
 ---------------
@@ -222,11 +223,22 @@ Design failures
   loop. With VREF out of the loop, 1 pF is kept for filtering.
 - The sense node floated at low supply when neither side conducted. MOH, gated by the
   start-up latch, holds it low until the latch releases.
+- When the VBN_DET reference became a W=5 L=20 tail unit, the pull-up source stayed two
+  W=1 L=16 units in series, sized against the earlier W=1 L=4 reference. The long unit
+  sits at a lower gate voltage for the same current, the pull-up fell below the sink,
+  ``ok_sense`` stayed at 0.13 V and BIAS_OK never rose. OTA_RST never fell, and
+  ``startup`` read ota_settle_us 140 (the whole run) at tt and ss. A single W=0.63
+  L=20 device, an eighth of the tail unit's width, still failed at tt because of the
+  narrow-width effect. Three W=2 L=20 in series give about an eighth and BIAS_OK rises
+  at every corner.
 
 Not run
 -------
 
-- The startup chain deck at ff_085C_1v98 in its present form (see above).
+- The block decks above (``bias_startup``, ``bias_ramp``, ``bias_ramp_fast``) and their
+  mismatch runs are from the netlist before the three-device BIAS_OK source and before
+  the VBN_DET reference became a tail unit. They were not rerun, so their BIAS_OK
+  times are stale.
 - The flip point of BIAS_OK in current alone, with VG and VDD already up.
 - Noise on VG and VREF (``.noise``), a supply ramp with EN toggling, and the chain at ss
   and ff with mismatch.
