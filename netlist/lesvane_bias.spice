@@ -59,12 +59,15 @@ XMDN VBN en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 p
 XMDD VBN_DET en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDQ ok_sense en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VG would otherwise decay over milliseconds through the replica, and the detector pairs,
+* whose sources the OTA holds at VSS in power-down, would draw tens of nA meanwhile.
+XMDG VG en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIAS_OK SOURCE
 * About an eighth of the VBN_DET current, which flows only once VG has charged, through a
 * cascode on VREF, which passes it only once VREF is near its working level. Three W=2
-* L=20 in series copy the W=5 L=20 tail unit; a narrower single device loses most of its
-* current to the narrow-width effect and BIAS_OK never rose.
+* L=20 in series copy the W=5 L=20 tail unit. A single narrower device lost most of its
+* current to the narrow-width effect, and BIAS_OK never rose.
 XMOC1 ok_foot VBN_DET ok_stack_1 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOC2 ok_stack_1 VBN_DET ok_stack_2 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOC3 ok_stack_2 VBN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
