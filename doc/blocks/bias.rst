@@ -24,7 +24,7 @@ on its two nodes, so nothing outside the block can pull current out of it.
   ``start`` high, and MSK then pulls VBP down until VBN is high enough for MSB to flip the
   latch. Once flipped the latch holds with no current. MSK is the device whose removal the
   start-up fault models.
-- EN low pulls VBN and VBN_DET to VSS and VBP to VDD, which turns off every branch.
+- EN low pulls VBN, VBN_DET and VG to VSS and VBP to VDD, which turns off every branch.
   The OTA then ties VS_SIG and VS_REF to VBN_DET and OUT to VREF, so VREF's power-down
   level (0.1 to 0.2 V) is set by the leakage of OUT into R2 and MN3.
 
@@ -89,14 +89,14 @@ From the EN edge (``bias_startup``, EN rises at 5 us with a 10 ns edge through
 ============== ======== ======== ======== ======= ======= ======= =========
 Corner         MN1 nA   Total nA Down nA  VREF V  VG V    VBN V   VBP V
 ============== ======== ======== ======== ======= ======= ======= =========
-tt_025C_1v80   257      1087     0.006    0.754   1.072   0.639   0.696
-ss_n20C_1v62   203      863      0.003    0.772   1.168   0.674   0.453
-ff_085C_1v98   339      1430     0.15     0.742   0.967   0.604   0.954
+tt_025C_1v80   249      1047     0.006    0.748   1.040   0.637   0.698
+ss_n20C_1v62   197      830      0.003    0.767   1.132   0.672   0.455
+ff_085C_1v98   328      1381     0.15     0.736   0.939   0.602   0.957
 ============== ======== ======== ======== ======= ======= ======= =========
 
 The total current is the four unit branches (MN1, MN2, VREF and VG, 250 nA each at tt)
-and 62 nA for BIAS_OK. The VREF branch is what the total gained over the earlier 0.81 to
-1.01 uA. VBN_DET equals VBN to within 0.5 mV at each corner.
+and about 50 nA for BIAS_OK. VBN_DET sits 25 to 33 mV below VBN, because the W=5 L=20
+tail unit needs less Vgs than the W=1 L=4 unit at the same current.
 
 Settling is counted from the EN edge to the last moment that the line is outside its
 band around its final value. BIAS_OK is counted to VDD/2.
@@ -105,14 +105,17 @@ band around its final value. BIAS_OK is counted to VDD/2.
 Corner         MN1 5% us  VREF 10 uV VG 10 uV   BIAS_OK us  MN1 at BIAS_OK VG at BIAS_OK
                           us         us                     of final       mV
 ============== ========== ========== ========== =========== ============== =============
-tt_025C_1v80   1.3        20.8       21.5       14.2        1.01           -4.4
-ss_n20C_1v62   1.4        26.9       29.1       20.2        1.01           -4.5
-ff_085C_1v98   1.2        15.3       15.4       9.3         1.01           -4.3
+tt_025C_1v80   1.3        26.3       21.7       19.8        1.00           -0.1
+ss_n20C_1v62   1.5        35.6       33.3       29.7        1.01           -0.0
+ff_085C_1v98   1.2        19.1       16.5       13.1        1.00           -0.3
 ============== ========== ========== ========== =========== ============== =============
 
-BIAS_OK follows the charging of VG (250 nA into 3 pF), which is the last condition to
-be met, and rises when VG is within about 5 mV of its final value. It never fell once
-high in any run.
+BIAS_OK follows the charging of VG and of the tail line behind it, which is the last
+condition to be met, and rises when VG is within 0.4 mV of its final value. It never
+fell once high in any run. The architecture's budget of 10 us for BIAS_OK is missed at
+every corner (13 to 30 us). It was missed at tt and ss before the VBN_DET reference
+became a tail unit too (14.2 and 20.2 us), and the larger tail unit and the weaker
+three-device source added the rest. ota_settle still holds (64 to 78 us from EN).
 
 Supply ramps
 ~~~~~~~~~~~~
@@ -126,24 +129,25 @@ reads zero.
 Corner         Ramp    VDD at     VDD - VREF   MN1 at      MN1 5%   VREF      VG
                        BIAS_OK V  at BIAS_OK V BIAS_OK     us       10 uV us  10 uV us
 ============== ======= ========== ============ =========== ======== ========= =========
-tt_025C_1v80   1 ms    1.33       0.58         0.96        0        4.7       4.9
-ss_n20C_1v62   1 ms    1.51       0.74         1.00        0        5.5       5.7
-ff_085C_1v98   1 ms    1.13       0.43         0.82        0        4.1       4.1
-tt_025C_1v80   10 us   1.80       1.04         1.01        0.7      18.5      18.2
-ss_n20C_1v62   10 us   1.62       0.85         1.01        0.8      27.1      27.4
-ff_085C_1v98   10 us   1.98       1.24         1.01        0.6      11.5      10.9
+tt_025C_1v80   1 ms    1.37       0.63         0.97        0        4.9       5.3
+ss_n20C_1v62   1 ms    1.56       0.80         1.01        0        5.7       6.1
+ff_085C_1v98   1 ms    1.19       0.47         0.92        0        4.1       4.5
+tt_025C_1v80   10 us   1.80       1.05         1.00        0.7      23.9      21.5
+ss_n20C_1v62   10 us   1.62       0.85         1.00        0.8      35.1      33.5
+ff_085C_1v98   10 us   1.98       1.24         1.00        0.6      15.3      12.1
 ============== ======= ========== ============ =========== ======== ========= =========
 
 On the slow ramp BIAS_OK rises once VDD - VREF covers the lvt replica, which needs
-0.43 V at ff and 85 C and 0.74 V at ss and -20 C, as the OTA's input stage does.
-At ff the reference is then at 82% of its final value and VG 27 mV short of it.
+0.47 V at ff and 85 C and 0.80 V at ss and -20 C, as the OTA's input stage does.
+At ff the reference is then at 92% of its final value and VG 12 mV short of it.
 
 Mismatch
 ~~~~~~~~
 
 The same three decks with 30 mismatch samples each at tt_025C_1v80
 (``signoff sim bench/block/blocks.toml DECK --corner tt_025C_1v80 --samples 30``), all
-samples passing:
+samples passing. These runs are from the netlist before the VBN_DET reference became a
+tail unit and were not rerun:
 
 ========================================= ================= ================= =================
 Figure                                    EN edge           10 us ramp        1 ms ramp
@@ -235,10 +239,9 @@ Design failures
 Not run
 -------
 
-- The block decks above (``bias_startup``, ``bias_ramp``, ``bias_ramp_fast``) and their
-  mismatch runs are from the netlist before the three-device BIAS_OK source and before
-  the VBN_DET reference became a tail unit. They were not rerun, so their BIAS_OK
-  times are stale.
+- The mismatch runs above are from the netlist before the three-device BIAS_OK source
+  and before the VBN_DET reference became a tail unit, and were not rerun. The tables
+  of the EN edge and the supply ramps were rerun with the present netlist.
 - The flip point of BIAS_OK in current alone, with VG and VDD already up.
 - Noise on VG and VREF (``.noise``), a supply ramp with EN toggling, and the chain at ss
   and ff with mismatch.

@@ -70,7 +70,7 @@ the rails.
    * - VBP, VBN
      - bias unit lines; VBP at VDD and VBN at VSS power the block down
    * - VBN_DET
-     - detector tail line; holds VS_SIG and VS_REF in power-down and start-up
+     - detector tail line, which VS_SIG and VS_REF are held to in power-down and start-up
    * - EN
      - full-swing enable, low holds OUT on VREF
    * - OUT
@@ -119,7 +119,7 @@ Sizes
      - gain of exactly 100 from identical units
    * - Load
      - cap_mim_m3_1 26 x 26 um (1.36 pF) plus the comparator input (about 0.17 pF) and wire
-     - low-pass corner near 20 kHz at tt; 26 um rather than 25.4 um keeps the
+     - low-pass corner near 20 kHz at tt. 26 um rather than 25.4 um keeps the
        noise at ff inside 1.5 mV with the lower high-pass corner there
    * - Pseudo-resistors
      - 8 x pfet_01v8_lvt W=0.42 L=2 in series per side, wells on VDD
@@ -135,7 +135,7 @@ Sizes
    * - Replica current
      - Vgs of an nfet W=1 L=4 fed by one VBP unit, over 3 Mohm
        (8 x res_high_po_0p35 L=375), through an nfet_01v8_lvt W=4 L=1
-       follower; divided by 8 (pfet_01v8_lvt W=2 L=4) and by 8 again
+       follower, divided by 8 (pfet_01v8_lvt W=2 L=4) and by 8 again
        (nfet W=1 L=4), 3.5 nA at tt, about 500 nA in all
      - the Vgs falls with temperature and at ff and offsets the rise of the
        corner there. Regular devices in the follower and the first mirror
@@ -149,7 +149,7 @@ Sizes
        L=0.5 on EN
      - the tail's W/L against a tenth of a VBP unit's W/L (less after the
        narrow-width effect) releases the hold at about a tenth of the tails'
-       current; it draws at most that tenth of a unit once released
+       current. It draws at most that tenth of a unit once released
    * - Reset switches
      - nfet_01v8_lvt W=1 L=0.15, one per side
      - about 10 kohm at ss and -20 C
@@ -163,7 +163,7 @@ from the decks of ``signoff/lesvane.toml`` with the real bias block, run as
 ``signoff sim signoff/lesvane.toml BENCH --corner CORNER --samples 0``. The
 crossed corners were run with the same decks, models and options through a
 scratch configuration that adds the ss_085C_1v62 and ff_n20C_1v98 corners of
-``signoff/lesvane_crossed.toml``; ota_settle at ss_085C_1v62 is from
+``signoff/lesvane_crossed.toml``. ota_settle at ss_085C_1v62 is from
 ``signoff sim signoff/lesvane_crossed.toml startup --corner ss_085C_1v62
 --samples 0``.
 
@@ -354,8 +354,9 @@ configuration above, and the supply ramp with ``--at supply_start=0 --at t_en=0
      - 0
      -
 
-Every remaining excursion is VS_SIG or VS_REF dipping a few millivolts below
-VSS while the hold releases, far from any junction's turn-on. At ff_085C_1v98
+Every remaining excursion is VS_SIG or VS_REF, held to VBN_DET, dipping a few
+millivolts below VSS, far from any junction's turn-on. No node comes closer
+than 0.71 V to VDD (VREF at ss_n20C_1v62). At ff_085C_1v98
 the EN edge was also placed at ten times spread over one clock period
 (``--at t_en=5.0u`` to ``5.9u`` in steps of 0.1 us). The excursion was 5.6 to
 5.8 mV at each, and no run stopped on its time step. A scratch copy of the
