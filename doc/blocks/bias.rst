@@ -235,6 +235,12 @@ Design failures
   L=20 device, an eighth of the tail unit's width, still failed at tt because of the
   narrow-width effect. Three W=2 L=20 in series give about an eighth and BIAS_OK rises
   at every corner.
+- With the OTA holding VS_SIG and VS_REF at VSS in power-down, VG still decayed over
+  milliseconds through the replica after EN fell, and the detector pairs drew current
+  from VDD meanwhile. ``current`` read 94.9 nA in power-down at tt (20 to 50 us after EN
+  falls). MDG now pulls VG to VSS with EN low, and the figure is 16.8 nA
+  (``signoff sim signoff/lesvane.toml current --corner tt_025C_1v80 --samples 0``,
+  schematic, listening current 9.74 uA).
 
 Not run
 -------

@@ -94,7 +94,7 @@ The bias block makes VG from a diode-connected replica of the unit device stacke
 - one nfet_01v8_lvt W=5 L=0.25 (ad=as=1.45, pd=ps=10.58), gate and drain on VG, source and bulk together on the node below it, in its own p-well over deep n-well;
 - the node below is the diode-connected VBN_DET unit (W=1 L=4, 250 nA), so the replica adds no current of its own.
 
-The replica then runs at the pair's current density with the same body connection, and VG - Vgs tracks the pair over corners. VS sits one unit Vgs above VSS, which leaves the tails 0.6 V of drain voltage at ss_n20C_1v62, far above the 100 mV margin. VDD - VG is 0.34 V at ss_n20C_1v62, which the feeding PMOS must keep 50 mV above its own Vdsat. If that is too tight, a wider diode-connected headroom device (for example W=4 L=1, 0.578 V against 0.684 V at 250 nA at ss_n20C_1v62) lowers VG by about 0.1 V and still leaves the tails in saturation. The replica's Vds equals its Vgs (0.53 V) while the pair's is about 1.15 V, so with less drain-induced barrier lowering the replica reads 11 mV more Vgs at tt than the pair. This is common to both pairs and only moves VS. In power-down VBN_DET is pulled to VSS and VG discharges through the replica to about 1 mV. Switches in the amplifier (``lesvane_ota_hold``) tie VS_SIG and VS_REF to VBN_DET while EN is low and until the tail line carries about a tenth of its current, so both common sources sit at VSS in power-down and follow VBN_DET through start-up instead of floating towards VDD. The testbenches use this arrangement as a stub, fed by an ideal 250 nA source.
+The replica then runs at the pair's current density with the same body connection, and VG - Vgs tracks the pair over corners. VS sits one unit Vgs above VSS, which leaves the tails 0.6 V of drain voltage at ss_n20C_1v62, far above the 100 mV margin. VDD - VG is 0.34 V at ss_n20C_1v62, which the feeding PMOS must keep 50 mV above its own Vdsat. If that is too tight, a wider diode-connected headroom device (for example W=4 L=1, 0.578 V against 0.684 V at 250 nA at ss_n20C_1v62) lowers VG by about 0.1 V and still leaves the tails in saturation. The replica's Vds equals its Vgs (0.53 V) while the pair's is about 1.15 V, so with less drain-induced barrier lowering the replica reads 11 mV more Vgs at tt than the pair. This is common to both pairs and only moves VS. In power-down the bias block pulls VBN_DET and VG to VSS. Switches in the amplifier (``lesvane_ota_hold``) tie VS_SIG and VS_REF to VBN_DET while EN is low and until the tail line carries about a tenth of its current, so both common sources sit at VSS in power-down and follow VBN_DET through start-up instead of floating towards VDD. The testbenches use this arrangement as a stub, fed by an ideal 250 nA source.
 
 Front end
 ---------

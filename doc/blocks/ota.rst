@@ -313,6 +313,14 @@ has the bench resistors noiseless. At tt the input pair gives 0.59 mV, the fold
 sinks 0.54 mV, their degeneration resistors 0.38 mV, the pseudo-resistors
 0.37 mV and the PMOS mirror 0.19 mV (both sides in each case, earlier netlist).
 
+The whole macro draws 9.74 uA listening and 16.8 nA in power-down at tt
+(``signoff sim signoff/lesvane.toml current --corner tt_025C_1v80 --samples 0``,
+schematic, synthesised qualifier). ``wake_en`` at ff_085C_1v98 woke 21.0 us after
+burst start with 30.3 mV of baseband and read rail_excursion_v 6.0 mV
+(``signoff sim signoff/lesvane.toml wake_en --corner ff_085C_1v98 --samples 0``,
+schematic). That run came before VG was pulled down in power-down, which acts only
+with EN low.
+
 Enable edge and supply ramp
 ---------------------------
 
