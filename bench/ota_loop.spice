@@ -35,6 +35,7 @@ XINV_BAND COMP_BAND 0 0 VDD VDD COMP_N_BAND sky130_fd_sc_hd__inv_1
 * AMPLIFYING LOOP
 * The two halves of lesvane_ota are joined through the injection point, so
 * the loop keeps its operating point (Middlebrook's double injection).
+* Each copy carries its own holds, which are open at this operating point.
 XAMP_LOOP VDD 0 INP_LOOP INN_LOOP AMP_LOOP VBP VBN lesvane_ota_amplifier
 XFB_LOOP VDD 0 SIG_LOOP SREF_LOOP VREF RESET_OFF FAST_OFF VBP VBN EN_B_LOOP INP_LOOP INN_LOOP OUT_LOOP lesvane_ota_feedback
 XHOLD_LOOP VDD 0 EN VBP SIG_LOOP SREF_LOOP VBN_DET VREF OUT_LOOP EN_B_LOOP lesvane_ota_hold
