@@ -489,10 +489,10 @@ Not run
 - The bias stub holds 250 nA per unit at every corner. The -40% and +40% cases
   were not run.
 - The release and OTA_FAST steps and the drift were run without mismatch.
-- The offset runs above, the VREF stub sweep and the noise split by device are
-  from the netlist before the holds and the Vgs replica current, and were not
-  rerun. The holds are off at rest and the replica current is common to both
-  sides.
+- The gmin comparison of the offset table, the VREF stub sweep and the noise
+  split by device are from the netlist before the holds and the Vgs replica
+  current, and were not rerun. The holds are off at rest and the replica
+  current is common to both sides.
 - The high-pass corner at the crossed corners is 593 Hz (ss_085C_1v62) and
   1241 Hz (ff_n20C_1v98), outside 0.6 to 1.1 kHz. The spread from ss to ff at
   one temperature (1.42:1 at a fixed current, 1.8:1 in all) comes from the
@@ -500,6 +500,7 @@ Not run
   correction can only trade it against temperature.
 - The hold and the Vgs cell were not run with mismatch.
 - The sign-off configuration sets ``gmin=1e-14``. With it the 30 samples of
-  ``bench/block/ota_offset.spice`` gave 0.65 mV of output offset sigma (range
-  -1.57 to 1.05 mV); ngspice's default of 1e-12 gives 5.3 mV (see the design
-  notes).
+  ``bench/block/ota_offset.spice`` gave 0.66 mV of output offset sigma (range
+  -1.69 to 0.94 mV) on the present netlist (``signoff sim
+  bench/block/blocks.toml ota_offset --corner tt_025C_1v80 --samples 30``,
+  schematic). ngspice's default of 1e-12 gives 5.3 mV (see the design notes).
