@@ -185,9 +185,9 @@ falls 73 to 77 us after the ramp starts), excursion_mv at most 1.42.
 ============== ============== ==============
 Corner         bias_start_us  ota_settle_us
 ============== ============== ==============
-tt_025C_1v80   19.5           69.0
-ss_n20C_1v62   26.5           77.0
-ff_085C_1v98   14.6           64.0
+tt_025C_1v80   19.0           69.0
+ss_n20C_1v62   27.3           78.0
+ff_085C_1v98   14.3           64.0
 ss_085C_1v62   25.2           75.0
 ============== ============== ==============
 

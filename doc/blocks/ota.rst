@@ -221,10 +221,10 @@ scratch configuration that adds the ss_085C_1v62 and ff_n20C_1v98 corners of
      - noise
    * - OUT within 2 mV of rest, from EN
      - 69.0 us
-     - 77.0 us
+     - 78.0 us
      - 64.0 us
      - 75.0 us
-     - 64.0 us
+     - 65.0 us
      - startup
 
 The block decks under ``bench/block/`` hold the OTA on a bias stub (250 nA per
