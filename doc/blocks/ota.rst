@@ -351,10 +351,10 @@ configuration above, and the supply ramp with ``--at supply_start=0 --at t_en=0
      -
    * - EN edge at 5 us
      - 5.4 mV
-     - 4.6 mV
+     - 4.5 mV
      - 5.8 mV
-     - 4.1 mV
-     - 6.8 mV
+     - 4.0 mV
+     - 6.6 mV
    * - EN with a 10 us supply ramp
      - 0
      - 0
@@ -369,8 +369,8 @@ the EN edge was also placed at ten times spread over one clock period
 (``--at t_en=5.0u`` to ``5.9u`` in steps of 0.1 us). The excursion was 5.6 to
 5.8 mV at each, and no run stopped on its time step. A scratch copy of the
 chain with EN falling at 60 us (supply up) read 5.8 mV at ff_085C_1v98 and
-4.1 mV at ss_085C_1v62, the same as its rising edge, so the falling edge adds
-nothing.
+4.3 mV at ss_085C_1v62 over the whole run, against 5.8 and 4.0 mV for the
+rising edge alone.
 
 Offset
 ------
