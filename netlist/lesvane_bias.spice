@@ -59,6 +59,9 @@ XMDN VBN en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 p
 XMDD VBN_DET en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDQ ok_sense en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VG would otherwise decay over milliseconds through the replica, and the detector pairs,
+* whose sources the OTA holds at VSS in power-down, would draw tens of nA meanwhile.
+XMDG VG en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIAS_OK SOURCE
 * About an eighth of the VBN_DET current, which flows only once VG has charged, through a
