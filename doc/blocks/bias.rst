@@ -6,7 +6,7 @@ Design
 
 ``lesvane_bias`` is an NMOS beta multiplier with a PMOS mirror. MN1, one ``nfet_01v8``
 W=1 L=4 unit, is diode-connected and is the VBN line. MN2 is four separate units of the
-same size over R1, a ``res_high_po_0p35`` of length 230 (about 224 kohm). MP1, one
+same size over R1, a ``res_high_po_0p35`` of length 236 (about 230 kohm). MP1, one
 ``pfet_01v8`` W=2 L=4 unit, is diode-connected and is the VBP line, and MP2 feeds MN1
 directly. Both branches carry 250 nA at tt_025C_1v80. The loop holds only gates and wire
 on its two nodes, so nothing outside the block can pull current out of it.
@@ -34,7 +34,7 @@ BIAS_OK
 BIAS_OK is a current comparison on the node ``ok_sense``, followed by two kit
 ``inv_1`` cells.
 
-- The pull-up current is about an eighth of the VBN_DET current (MOC1 to MOC3, three
+- The pull-up current is about an eighth of the VBN_DET current (MOC1 and MOC2, two
   W=2 L=20 in series against the W=5 L=20 tail unit). MGD only carries its current once MP3 has charged VG, so this source is zero
   while VG is still rising. It passes through MOR, a cascode with its gate on VREF, which
   starves it while VREF is well below its working level.
@@ -54,7 +54,7 @@ BIAS_OK is a current comparison on the node ``ok_sense``, followed by two kit
   the start-up latch is set, and MDQ while EN is low.
 
 The flip point in current alone was not measured. In every run below, BIAS_OK waited for
-VG or for the supply, not for the current, so the reference was already at 82% or more
+VG or for the supply, not for the current, so the reference was already at 63% or more
 of its final value when BIAS_OK rose (the least is ff_085C_1v98 on the 1 ms ramp).
 
 Ports
@@ -89,13 +89,13 @@ From the EN edge (``bias_startup``, EN rises at 5 us with a 10 ns edge through
 ============== ======== ======== ======== ======= ======= ======= =========
 Corner         MN1 nA   Total nA Down nA  VREF V  VG V    VBN V   VBP V
 ============== ======== ======== ======== ======= ======= ======= =========
-tt_025C_1v80   249      1047     0.006    0.748   1.040   0.637   0.698
-ss_n20C_1v62   197      830      0.003    0.767   1.132   0.672   0.455
-ff_085C_1v98   328      1381     0.15     0.736   0.939   0.602   0.957
+tt_025C_1v80   249      1061     0.006    0.748   1.040   0.637   0.698
+ss_n20C_1v62   197      840      0.003    0.767   1.132   0.672   0.455
+ff_085C_1v98   328      1400     0.15     0.736   0.939   0.602   0.957
 ============== ======== ======== ======== ======= ======= ======= =========
 
 The total current is the four unit branches (MN1, MN2, VREF and VG, 250 nA each at tt)
-and about 50 nA for BIAS_OK. VBN_DET sits 25 to 33 mV below VBN, because the W=5 L=20
+and about 60 nA for BIAS_OK. VBN_DET sits 25 to 33 mV below VBN, because the W=5 L=20
 tail unit needs less Vgs than the W=1 L=4 unit at the same current.
 
 Settling is counted from the EN edge to the last moment that the line is outside its
@@ -105,17 +105,18 @@ band around its final value. BIAS_OK is counted to VDD/2.
 Corner         MN1 5% us  VREF 10 uV VG 10 uV   BIAS_OK us  MN1 at BIAS_OK VG at BIAS_OK
                           us         us                     of final       mV
 ============== ========== ========== ========== =========== ============== =============
-tt_025C_1v80   1.3        26.3       21.7       19.8        1.00           -0.1
-ss_n20C_1v62   1.5        35.6       33.3       29.7        1.01           -0.0
-ff_085C_1v98   1.2        19.1       16.5       13.1        1.00           -0.3
+tt_025C_1v80   1.3        21.9       23.3       15.1        1.01           -5.2
+ss_n20C_1v62   1.5        29.5       31.6       22.6        1.01           -3.7
+ff_085C_1v98   1.2        15.7       17.0       9.5         1.01           -7.8
 ============== ========== ========== ========== =========== ============== =============
 
 BIAS_OK follows the charging of VG and of the tail line behind it, which is the last
-condition to be met, and rises when VG is within 0.4 mV of its final value. It never
+condition to be met, and rises when VG is within about 8 mV of its final value. It never
 fell once high in any run. The architecture's budget of 10 us for BIAS_OK is missed at
-every corner (13 to 30 us). It was missed at tt and ss before the VBN_DET reference
-became a tail unit too (14.2 and 20.2 us), and the larger tail unit and the weaker
-three-device source added the rest. ota_settle still holds (64 to 78 us from EN).
+tt and ss (15.1 and 22.6 us), as it was before the VBN_DET reference became a tail unit
+(14.2 and 20.2 us). A three-device source (three W=2 L=20 in series) was also tried. It
+held BIAS_OK until VG was within 0.4 mV, but took 19.8 and 29.7 us at tt and ss, so the
+two-device source was kept. ota_settle holds at every corner (``startup``).
 
 Supply ramps
 ~~~~~~~~~~~~
@@ -129,17 +130,20 @@ reads zero.
 Corner         Ramp    VDD at     VDD - VREF   MN1 at      MN1 5%   VREF      VG
                        BIAS_OK V  at BIAS_OK V BIAS_OK     us       10 uV us  10 uV us
 ============== ======= ========== ============ =========== ======== ========= =========
-tt_025C_1v80   1 ms    1.37       0.63         0.97        0        4.9       5.3
-ss_n20C_1v62   1 ms    1.56       0.80         1.01        0        5.7       6.1
-ff_085C_1v98   1 ms    1.19       0.47         0.92        0        4.1       4.5
-tt_025C_1v80   10 us   1.80       1.05         1.00        0.7      23.9      21.5
-ss_n20C_1v62   10 us   1.62       0.85         1.00        0.8      35.1      33.5
-ff_085C_1v98   10 us   1.98       1.24         1.00        0.6      15.3      12.1
+tt_025C_1v80   1 ms    1.31       0.57         0.96        0        4.9       5.3
+ss_n20C_1v62   1 ms    1.50       0.74         1.00        0        5.7       5.9
+ff_085C_1v98   1 ms    1.07       0.41         0.63        0        4.1       4.5
+tt_025C_1v80   10 us   1.80       1.05         1.02        0.7      19.4      19.9
+ss_n20C_1v62   10 us   1.62       0.85         1.02        0.8      28.8      29.0
+ff_085C_1v98   10 us   1.98       1.24         1.02        0.6      11.9      12.7
 ============== ======= ========== ============ =========== ======== ========= =========
 
 On the slow ramp BIAS_OK rises once VDD - VREF covers the lvt replica, which needs
-0.47 V at ff and 85 C and 0.80 V at ss and -20 C, as the OTA's input stage does.
-At ff the reference is then at 92% of its final value and VG 12 mV short of it.
+0.41 V at ff and 85 C and 0.74 V at ss and -20 C, as the OTA's input stage does.
+At ff the reference is then at 63% of its final value and VG 57 mV short of it, above
+the half of the design current that BIAS_OK stands for. The qualifier still counts 50
+cycles after BIAS_OK, in which VDD rises by another 0.1 V, and ``idle_slow_ramp``
+judges the chain on that ramp.
 
 Mismatch
 ~~~~~~~~

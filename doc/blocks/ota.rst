@@ -401,7 +401,7 @@ their VDD well, so each stack carries about 8 pA that no real junction at 25 C
 would carry (a few fA). Through a stack of 3 to 4.5 Gohm with about 16%
 mismatch between the two sides, this reads as several mV at OUT. With gmin at
 1e-15 S the same thirty samples give 0.68 mV, and the loop and band figures do
-not move (ff: 80.2 deg, 1109 Hz, 20.1 kHz). This is open (see below).
+not move (ff: 80.2 deg, 1109 Hz, 20.1 kHz). The sign-off configuration sets 1e-14 (see below).
 
 Design failures met
 -------------------
