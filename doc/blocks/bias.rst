@@ -189,15 +189,15 @@ falls 73 to 77 us after the ramp starts), excursion_mv at most 1.42.
 ============== ============== ==============
 Corner         bias_start_us  ota_settle_us
 ============== ============== ==============
-tt_025C_1v80   19.0           69.0
-ss_n20C_1v62   27.3           78.0
-ff_085C_1v98   14.3           64.0
-ss_085C_1v62   25.2           75.0
+tt_025C_1v80   13.1           63.0
+ss_n20C_1v62   14.5           70.0
+ff_085C_1v98   4.5            54.0
+ss_085C_1v62   14.7           65.0
 ============== ============== ==============
 
-The deck no longer stops at ff_085C_1v98. bias_start_us is longer than the 15.4 and
-18.2 us of the earlier netlist at tt and ss, well inside its 100 us. The cause was not
-traced.
+These runs have the comparator of the earlier netlist. The deck no longer stops at
+ff_085C_1v98. With the three-device BIAS_OK source that was tried, bias_start_us read
+19.0, 27.3 and 14.3 us at tt, ss and ff.
 
 Design failures
 ---------------
