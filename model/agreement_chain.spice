@@ -1,4 +1,4 @@
-agreement: OUT of the transistor chain at a fixed time after burst start
+agreement: OUT of the transistor chain through a burst at -56 dBm
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/netlist/lesvane.spice
@@ -17,23 +17,24 @@ VFAST FAST_DRIVE 0 pwl(0 {vdd} 75u {vdd} 75.005u 0)
 RFAST FAST_DRIVE OTA_FAST 1k
 
 * CHAIN AND BURST
-XRF RFP RFN VG front_end pdbm=@PDBM@ ton=150u toff=200u
+XRF RFP RFN VG front_end pdbm=@PDBM@ ton=@START_US@u toff=200u
 XMACRO VDD 0 RFP RFN VG EN OTA_RST OTA_FAST COMP BIAS_OK lesvane_analog
 XLOAD COMP 0 0 VDD VDD COMP_N sky130_fd_sc_hd__inv_1
 XLOADOK BIAS_OK 0 0 VDD VDD BIAS_OK_N sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* At reltol 1e-4 the chain read OUT 8% low 2 us into the burst. chgtol 1e-12
-* keeps the match inductors' tolerance from vanishing where their flux crosses
-* zero, which cost 40% more CPU with no change in OUT.
-option reltol=1e-5 chgtol=1e-12
+* The carrier sets the step through the whole burst. At reltol 1e-4 the chain
+* read OUT 5.5% low at the band-pass peak. At 3e-5 it reads within 1.1% of 1e-5
+* at the peak and at 6 us, for three quarters of the CPU. chgtol 1e-12 keeps the
+* match inductors' tolerance from vanishing where their flux crosses zero.
+option reltol=3e-5 chgtol=1e-12
 save v(XMACRO.OUT)
 tran 20n @STOP_US@u 0 200n
-meas tran rest avg v(XMACRO.OUT) from=149u to=149.5u
-meas tran reading avg v(XMACRO.OUT) from=@FROM_US@u to=@STOP_US@u
-let baseband_mv = (rest - reading)*1e3
-echo "baseband_mv = $&baseband_mv"
 rusage time
+
+* OUT on the 20 ns grid for model/characterise.py
+linearize v(XMACRO.OUT)
+wrdata out.txt v(XMACRO.OUT)
 .endc
 .end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import bisect
 import math
 import os
 import re
@@ -238,30 +239,210 @@ def threshold_command():
     report("shift_db", threshold_dbm - found["twin"][2])
 
 
+WAKE_DBM = -56.0
+
+
+def wake_threshold_command():
+    """Threshold of the mismatch-free die alone, for rows at corners without samples."""
+    folder, header, netlist = signoff_environment()
+    image = compile_model(folder, "tb/threshold_search.sv")
+    twin_header = header_with_mismatch(header, folder, 0)
+    figures, _, params_file = block_runs(folder, twin_header, netlist, "twin")
+    result = run_model(image, [f"+lesvane_params={params_file}"], ["threshold_dbm"],
+                       folder / "twin" / "threshold_search.log")
+    report("chain_threshold_mv", figures["threshold_mv"])
+    report("threshold_dbm", result["threshold_dbm"])
+    report("margin_db", margin_db(result["threshold_dbm"]))
+
+
+def margin_db(threshold_dbm):
+    """Input margin of the WAKE_DBM burst over the wake threshold, in dB of input power."""
+    if not math.isfinite(threshold_dbm):
+        raise RunError("wake threshold is not finite")
+    return WAKE_DBM - threshold_dbm
+
+
 # AGREEMENT
 
 BURST_DBM = -56.0
+BURST_START_US = 150.0
+MODEL_BURST_US = 35.0
 READ_AFTER_US = 6.0
+AVERAGE_US = 0.5
+PEAK_MARGIN_US = 4.0
+LEVEL_SPAN = 2e-6
+LEVEL_SHARE = 0.01
+
+
+def read_waveform(path):
+    """Time (s) and value columns, as ngspice's wrdata and tb/baseband_probe.sv write them."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"waveform {path} is missing")
+    times, values = [], []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            time, value = float(fields[0]), float(fields[1])
+        except (ValueError, IndexError):
+            raise RunError(f"{path}: unreadable line '{line.strip()}'") from None
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise RunError(f"{path}: value not finite")
+        if times and time <= times[-1]:
+            raise RunError(f"{path}: time does not rise at {time:.6g} s")
+        times.append(time)
+        values.append(value)
+    if len(times) < 100:
+        raise RunError(f"{path}: {len(times)} points, too few")
+    return times, values
+
+
+def window_average(times, values, start, end):
+    """Mean of the piecewise-linear waveform from start to end."""
+    if not (times[0] <= start < end <= times[-1]):
+        raise RunError(f"window {start:.6g} to {end:.6g} s lies outside the record")
+    area = 0.0
+    for k in range(len(times) - 1):
+        left, right = max(times[k], start), min(times[k + 1], end)
+        if right <= left:
+            continue
+        slope = (values[k + 1] - values[k]) / (times[k + 1] - times[k])
+        middle = 0.5 * (left + right)
+        area += (values[k] + slope * (middle - times[k])) * (right - left)
+    return area / (end - start)
+
+
+def band_peak(times, swing, start, end, width):
+    """Largest mean of swing over width, and its centre, for centres from start to end.
+
+    The band-pass peak is flat, so a largest mean at the end of the span is
+    taken only where the swing rose by less than LEVEL_SHARE over the last
+    LEVEL_SPAN, which bounds what lies beyond the span.
+    """
+    step = width / 10.0
+    count = math.floor((end - start - width) / step + 1e-6) + 1
+    if count < 20:
+        raise RunError(f"span {start:.6g} to {end:.6g} s too short for a peak")
+    prefix = _running_area(times, swing)
+
+    def mean_at(centre):
+        return (_area_to(times, swing, prefix, centre + 0.5 * width)
+                - _area_to(times, swing, prefix, centre - 0.5 * width)) / width
+
+    best_value, best_centre = -math.inf, None
+    for k in range(count):
+        centre = start + 0.5 * width + k * step
+        value = mean_at(centre)
+        if value > best_value:
+            best_value, best_centre = value, centre
+    if best_value <= 0.0:
+        raise RunError(f"swing never rises from rest (largest {best_value:.4g})")
+    last = start + 0.5 * width + (count - 1) * step
+    if best_centre > last - width and last - LEVEL_SPAN >= start + 0.5 * width:
+        rise = best_value - mean_at(last - LEVEL_SPAN)
+        if rise > LEVEL_SHARE * best_value:
+            raise RunError(f"swing still rising by {100.0 * rise / best_value:.2f}% at {last:.6g} s, "
+                           f"the end of the span")
+    return best_value, best_centre
+
+
+def _running_area(times, values):
+    prefix = [0.0]
+    for k in range(len(times) - 1):
+        prefix.append(prefix[-1] + 0.5 * (values[k] + values[k + 1]) * (times[k + 1] - times[k]))
+    return prefix
+
+
+def _area_to(times, values, prefix, time):
+    slack = 1e-6 * (times[1] - times[0])
+    if not times[0] - slack <= time <= times[-1] + slack:
+        raise RunError(f"{time:.6g} s lies outside the record")
+    k = max(0, min(len(times) - 2, bisect.bisect_right(times, time) - 1))
+    span = time - times[k]
+    slope = (values[k + 1] - values[k]) / (times[k + 1] - times[k])
+    return prefix[k] + (values[k] + 0.5 * slope * span) * span
+
+
+def peak_estimate(f_hp, f_lp):
+    """Time of the peak of a first-order band-pass step response."""
+    if not 0.0 < f_hp < f_lp:
+        raise RunError(f"high-pass corner {f_hp:.4g} Hz must lie below the low-pass {f_lp:.4g} Hz")
+    return math.log(f_lp / f_hp) / (2.0 * math.pi * (f_lp - f_hp))
+
+
+def baseband_readings(times, out, burst_start, end):
+    """Swing of OUT from rest (mV) at READ_AFTER_US and at its band-pass peak (mV, us after start)."""
+    half = 0.5 * AVERAGE_US * 1e-6
+    rest = window_average(times, out, burst_start - 1e-6, burst_start - 2.0 * half)
+    swing = [rest - value for value in out]
+    read_at = burst_start + READ_AFTER_US * 1e-6
+    early = window_average(times, swing, read_at - half, read_at + half)
+    peak, centre = band_peak(times, swing, burst_start, end, AVERAGE_US * 1e-6)
+    return {"early_mv": early * 1e3, "peak_mv": peak * 1e3, "peak_us": (centre - burst_start) * 1e6}
+
+
+def analysis_seconds(log):
+    """ngspice's own analysis time from the 'rusage time' line of a log."""
+    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", Path(log).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise RunError(f"{log}: no single 'Total analysis time' line")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise RunError(f"{log}: unreadable analysis time '{found[0]}'") from None
+
+
+def error_percent(model, transistor):
+    if transistor <= 0.0:
+        raise RunError(f"transistor swing {transistor:.4g} mV: OUT did not move with RF")
+    return 100.0 * (model - transistor) / transistor
 
 
 def agreement_command():
     folder, header, netlist = signoff_environment()
     figures, parameters, params_file = block_runs(folder, header, netlist, "blocks")
+    burst_start = BURST_START_US * 1e-6
+
+    # model, a whole burst
     image = compile_model(folder, "tb/baseband_probe.sv")
-    model = run_model(image, [f"+lesvane_params={params_file}", f"+burst_dbm={BURST_DBM}",
-                              f"+read_after_us={READ_AFTER_US}"],
-                      ["baseband_mv"], folder / "baseband_probe.log")
+    model_record = folder / "model_out.txt"
+    run_model(image, [f"+lesvane_params={params_file}", f"+burst_dbm={BURST_DBM}",
+                      f"+burst_us={MODEL_BURST_US}", f"+record={model_record}"],
+              [], folder / "baseband_probe.log")
+    times, out = read_waveform(model_record)
+    model = baseband_readings(times, out, burst_start, burst_start + MODEL_BURST_US * 1e-6)
+
+    # transistors, until just past the peak that the amplifier's own corners give
+    expected_us = peak_estimate(figures["f_hp_hz"], figures["f_lp_hz"]) * 1e6
+    burst_us = min(expected_us + PEAK_MARGIN_US, MODEL_BURST_US)
     chain_folder = folder / "chain"
     chain_folder.mkdir(exist_ok=True)
     deck = write_deck("model/agreement_chain.spice", chain_folder / "agreement_chain.spice",
-                      header, netlist, {"@PDBM@": f"{BURST_DBM}", "@FROM_US@": f"{150.0 + READ_AFTER_US - 0.25}",
-                       "@STOP_US@": f"{150.0 + READ_AFTER_US + 0.25}"})
-    chain = run_ngspice(deck, ["baseband_mv"])
-    if chain["baseband_mv"] <= 0.0:
-        raise RunError(f"transistor baseband {chain['baseband_mv']} mV: OUT did not move with RF")
-    report("model_baseband_mv", model["baseband_mv"])
-    report("transistor_baseband_mv", chain["baseband_mv"])
-    report("error_pct", 100.0 * abs(model["baseband_mv"] - chain["baseband_mv"]) / chain["baseband_mv"])
+                      header, netlist, {"@PDBM@": f"{BURST_DBM}", "@START_US@": f"{BURST_START_US}",
+                                        "@STOP_US@": f"{BURST_START_US + burst_us:.2f}"})
+    run_ngspice(deck, [])
+    cpu_s = analysis_seconds(deck.with_suffix(".log"))
+    times, out = read_waveform(chain_folder / "out.txt")
+    stop = burst_start + burst_us * 1e-6
+    if times[-1] < stop - 0.1e-6:
+        raise RunError(f"transistor record ends at {times[-1] * 1e6:.2f} us, before {stop * 1e6:.2f} us")
+    chain = baseband_readings(times, out, burst_start, times[-1])
+
+    early_pct = error_percent(model["early_mv"], chain["early_mv"])
+    peak_pct = error_percent(model["peak_mv"], chain["peak_mv"])
+    report("transistor_cpu_s", cpu_s)
+    report("expected_peak_us", expected_us)
+    report("model_peak_mv", model["peak_mv"])
+    report("transistor_peak_mv", chain["peak_mv"])
+    report("model_peak_us", model["peak_us"])
+    report("transistor_peak_us", chain["peak_us"])
+    report("model_6us_mv", model["early_mv"])
+    report("transistor_6us_mv", chain["early_mv"])
+    report("error_6us_pct", early_pct)
+    report("error_peak_pct", peak_pct)
+    report("error_pct", max(abs(early_pct), abs(peak_pct)))
 
 
 # FALSE WAKE
@@ -331,7 +512,8 @@ def false_wake_command():
     report("per_day_3sigma", false_wake.false_wakes_per_day(low, m0, zero_rate, share))
 
 
-COMMANDS = {"threshold": threshold_command, "agreement": agreement_command, "false_wake": false_wake_command}
+COMMANDS = {"threshold": threshold_command, "wake_threshold": wake_threshold_command,
+            "agreement": agreement_command, "false_wake": false_wake_command}
 
 
 def main():

@@ -1,38 +1,41 @@
-// Swing of the model's OUT from rest at a fixed time after burst start.
+// OUT of the model through one burst, written as time and volts every 20 ns.
 `timescale 1ns / 1ps
 
 module baseband_probe;
 
-  logic clk = 1'b0;
-  logic en = 1'b0;
-  real  rf_dbm = -200.0;
-  real  out;
-  logic comp, bias_ok, ota_rst, ota_fast, wake;
-  real  burst_dbm, read_after_us, rest, reading;
+  logic  clk = 1'b0;
+  logic  en = 1'b0;
+  real   rf_dbm = -200.0;
+  real   out;
+  logic  comp, bias_ok, ota_rst, ota_fast, wake;
+  real   burst_dbm, burst_us;
+  string record;
+  int    fd;
 
   always #500 clk = !clk;
 
   lesvane_chain chain (.*);
 
-  // OUT is averaged over 0.5 us at each end, as in model/agreement_chain.spice.
-  task automatic average(output real value);
-    value = 0.0;
-    repeat (50) begin
-      #10;
-      value += out / 50.0;
-    end
-  endtask
-
+  // RECORD FROM 148 US
+  // The burst starts at 150.05 us, the middle of the chain deck's 100 ns envelope edge.
   initial begin
-    if (!$value$plusargs("burst_dbm=%f", burst_dbm) || !$value$plusargs("read_after_us=%f", read_after_us))
-      $fatal(1, "ERROR: +burst_dbm and +read_after_us are needed");
+    if (!$value$plusargs("burst_dbm=%f", burst_dbm) || !$value$plusargs("burst_us=%f", burst_us)
+        || !$value$plusargs("record=%s", record))
+      $fatal(1, "ERROR: +burst_dbm, +burst_us and +record are needed");
+    fd = $fopen(record, "w");
+    if (fd == 0) $fatal(1, "ERROR: cannot write %s", record);
     #1000 en = 1'b1;
-    #148500;
-    average(rest);
-    #500 rf_dbm = burst_dbm;
-    #(read_after_us * 1000.0 - 250.0);
-    average(reading);
-    $display("baseband_mv = %0.5f", (rest - reading) * 1e3);
+    #147000;
+    fork
+      begin
+        #2050 rf_dbm = burst_dbm;
+      end
+      repeat ($rtoi((2000.0 + burst_us * 1000.0) / 20.0) + 1) begin
+        $fdisplay(fd, "%.9e %.9e", $realtime * 1e-9, out);
+        #20;
+      end
+    join
+    $fclose(fd);
     $finish;
   end
 

@@ -172,3 +172,129 @@ def test_missing_files_fail(tmp_path):
         false_wake.read_record(tmp_path / "absent.txt")
     with pytest.raises(false_wake.EstimateError):
         false_wake.read_counts(tmp_path / "absent.txt")
+
+
+# AGREEMENT
+
+def band_pass_step(amplitude, f_hp, f_lp, times, start):
+    """OUT of a first-order band-pass falling from 0.75 V after a step at start."""
+    high, low = 2.0 * math.pi * f_hp, 2.0 * math.pi * f_lp
+    out = []
+    for time in times:
+        t = max(time - start, 0.0)
+        out.append(0.75 - amplitude * low / (low - high) * (math.exp(-high * t) - math.exp(-low * t)))
+    return out
+
+
+def grid(start, end, step=20e-9):
+    return [start + k * step for k in range(round((end - start) / step) + 1)]
+
+
+def test_band_peak_of_a_known_step_response():
+    times = grid(148e-6, 185e-6)
+    out = band_pass_step(40e-3, 1e3, 20e3, times, 150e-6)
+    readings = characterise.baseband_readings(times, out, 150e-6, times[-1])
+    high, low = 2.0 * math.pi * 1e3, 2.0 * math.pi * 20e3
+    peak_time = math.log(low / high) / (low - high)
+    peak = 40.0 * (high / low) ** (high / (low - high))
+    early = 40.0 * low / (low - high) * (math.exp(-high * 6e-6) - math.exp(-low * 6e-6))
+    assert readings["peak_mv"] == pytest.approx(peak, rel=2e-3)
+    assert readings["peak_us"] == pytest.approx(peak_time * 1e6, abs=0.5)
+    assert readings["early_mv"] == pytest.approx(early, rel=5e-3)
+    assert characterise.peak_estimate(1e3, 20e3) == pytest.approx(peak_time, rel=1e-9)
+
+
+def bump(times, centre, height):
+    return [height * math.exp(-((time - centre) / 1.5e-6) ** 2) for time in times]
+
+
+@pytest.mark.parametrize("first, second", [(20e-3, 30e-3), (30e-3, 20e-3)])
+def test_band_peak_takes_the_larger_in_either_order(first, second):
+    times = grid(0.0, 30e-6)
+    swing = [a + b for a, b in zip(bump(times, 8e-6, first), bump(times, 18e-6, second))]
+    value, centre = characterise.band_peak(times, swing, 0.0, 30e-6, 0.5e-6)
+    assert value == pytest.approx(max(first, second), rel=0.02)
+    assert centre == pytest.approx(8e-6 if first > second else 18e-6, abs=0.1e-6)
+
+
+def test_flat_peak_at_the_end_of_a_short_span_is_taken():
+    times = grid(148e-6, 177e-6)
+    out = band_pass_step(40e-3, 1e3, 20e3, times, 150e-6)
+    readings = characterise.baseband_readings(times, out, 150e-6, times[-1])
+    high, low = 2.0 * math.pi * 1e3, 2.0 * math.pi * 20e3
+    assert readings["peak_mv"] == pytest.approx(40.0 * (high / low) ** (high / (low - high)), rel=3e-3)
+    with pytest.raises(characterise.RunError):
+        characterise.baseband_readings(times, out, 150e-6, 168e-6)
+
+
+def test_swing_still_rising_or_of_the_wrong_sign_fails():
+    times = grid(148e-6, 160e-6)
+    rising = band_pass_step(40e-3, 1e3, 20e3, times, 150e-6)
+    with pytest.raises(characterise.RunError):
+        characterise.baseband_readings(times, rising, 150e-6, times[-1])
+    times = grid(148e-6, 185e-6)
+    upward = [1.5 - value for value in band_pass_step(40e-3, 1e3, 20e3, times, 150e-6)]
+    with pytest.raises(characterise.RunError):
+        characterise.baseband_readings(times, upward, 150e-6, times[-1])
+
+
+def test_window_average_of_a_ramp():
+    times = grid(0.0, 10e-6, 1e-6)
+    assert characterise.window_average(times, [2.0 * t for t in times], 2.5e-6, 3.5e-6) == pytest.approx(6e-6)
+    with pytest.raises(characterise.RunError):
+        characterise.window_average(times, times, 9.5e-6, 10.5e-6)
+
+
+def test_corners_out_of_order_fail():
+    with pytest.raises(characterise.RunError):
+        characterise.peak_estimate(20e3, 1e3)
+
+
+def test_error_percent_keeps_its_sign():
+    assert characterise.error_percent(46.0, 40.0) == pytest.approx(15.0)
+    assert characterise.error_percent(34.0, 40.0) == pytest.approx(-15.0)
+    with pytest.raises(characterise.RunError):
+        characterise.error_percent(30.0, -1.0)
+
+
+def test_waveform_is_read(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text("".join(f" {k * 2e-8:.9e}  {0.75 - k * 1e-6:.9e}\n" for k in range(200)))
+    times, values = characterise.read_waveform(path)
+    assert len(times) == 200 and times[1] == pytest.approx(2e-8) and values[-1] == pytest.approx(0.750 - 199e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "".join(f"{k * 2e-8:.9e} 0.75\n" for k in range(200)) + "4.1e-06 garbled\n",
+    "".join(f"{k * 2e-8:.9e} 0.75\n" for k in range(200)) + "1e-06 0.75\n",
+    "".join(f"{k * 2e-8:.9e}\n" for k in range(200)),
+    "".join(f"{k * 2e-8:.9e} 0.75\n" for k in range(50)),
+])
+def test_garbled_waveform_fails(tmp_path, text):
+    path = tmp_path / "out.txt"
+    path.write_text(text)
+    with pytest.raises(characterise.RunError):
+        characterise.read_waveform(path)
+    with pytest.raises(characterise.RunError):
+        characterise.read_waveform(tmp_path / "absent.txt")
+
+
+def test_analysis_time_is_read(tmp_path):
+    log = tmp_path / "chain.log"
+    log.write_text("Doing analysis at TEMP = 25\nTotal analysis time (seconds) = 512.3\n")
+    assert characterise.analysis_seconds(log) == pytest.approx(512.3)
+    log.write_text("Doing analysis at TEMP = 25\n")
+    with pytest.raises(characterise.RunError):
+        characterise.analysis_seconds(log)
+    log.write_text("Total analysis time (seconds) = many\n")
+    with pytest.raises(characterise.RunError):
+        characterise.analysis_seconds(log)
+
+
+# WAKE THRESHOLD
+
+def test_margin_is_in_db_of_input_power():
+    assert characterise.margin_db(-58.4) == pytest.approx(2.4)
+    assert characterise.margin_db(-55.0) == pytest.approx(-1.0)
+    with pytest.raises(characterise.RunError):
+        characterise.margin_db(float("nan"))
