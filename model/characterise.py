@@ -400,6 +400,13 @@ def error_percent(model, transistor):
     return 100.0 * (model - transistor) / transistor
 
 
+def worst_error(errors):
+    """Largest error by size, as a positive percentage."""
+    if not errors:
+        raise RunError("no error to judge")
+    return max(abs(error) for error in errors)
+
+
 def agreement_command():
     folder, header, netlist = signoff_environment()
     figures, parameters, params_file = block_runs(folder, header, netlist, "blocks")
@@ -442,7 +449,7 @@ def agreement_command():
     report("transistor_6us_mv", chain["early_mv"])
     report("error_6us_pct", early_pct)
     report("error_peak_pct", peak_pct)
-    report("error_pct", max(abs(early_pct), abs(peak_pct)))
+    report("error_pct", worst_error([early_pct, peak_pct]))
 
 
 # FALSE WAKE

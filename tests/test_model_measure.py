@@ -257,6 +257,14 @@ def test_error_percent_keeps_its_sign():
         characterise.error_percent(30.0, -1.0)
 
 
+@pytest.mark.parametrize("errors, worst", [
+    ([8.1, -4.6], 8.1), ([-4.6, 8.1], 8.1), ([-12.9, -46.2], 46.2), ([-46.2, -12.9], 46.2)])
+def test_worst_error_is_the_larger_by_size_in_either_order(errors, worst):
+    assert characterise.worst_error(errors) == pytest.approx(worst)
+    with pytest.raises(characterise.RunError):
+        characterise.worst_error([])
+
+
 def test_waveform_is_read(tmp_path):
     path = tmp_path / "out.txt"
     path.write_text("".join(f" {k * 2e-8:.9e}  {0.75 - k * 1e-6:.9e}\n" for k in range(200)))
