@@ -200,13 +200,13 @@ kept setting takes 38 600 iterations a microsecond of burst against 52 700 at
 reltol 1e-5. reltol 5e-5 saves another 12% but reads 2% low.
 
 The bench keeps reltol 3e-5 with chgtol 1e-12, which reads within 1.1% of
-reltol 1e-5 at both readings. One agreement run at tt took 776 s of ngspice
-analysis (``rusage time``, printed as transistor_cpu_s), about 13
-core-minutes, in the ``signoff sim`` run of the results above. The block runs
-add about 10 s and the model under a second. The earlier bench, which read
-6 us only, took 234 s. The planted fault below reruns the same bench, so the
-row and its fault together cost about 26 core-minutes a whole run, against
-4 before.
+reltol 1e-5 at both readings. One agreement run at tt took 776 s and 848 s
+of ngspice analysis (``rusage time``, printed as transistor_cpu_s) in two
+``signoff sim`` runs with the same results, 13 to 14 core-minutes on a shared
+machine. The block runs add about 10 s and the model under a second. The
+earlier bench, which read 6 us only, took 234 s. The planted fault below
+reruns the same bench, so the row and its fault together cost about 27
+core-minutes a whole run, against 4 before.
 
 Wake threshold
 --------------
