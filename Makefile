@@ -40,13 +40,13 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ runs whole. The small ones run beside the chain's
-# own run on one core each, so that they finish inside its time.
+# own run on two cores each, so that their RF testbenches finish inside its time.
 CONFIGS := $(filter-out %.limits.toml signoff/lesvane.toml,$(wildcard signoff/*.toml))
 
 signoff: all
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  signoff run $$config -j 2 > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	signoff run signoff/lesvane.toml || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
