@@ -1,24 +1,62 @@
 .subckt lesvane_comparator VDD VSS INP INN VBP VBN COMP
 
-* PREAMPLIFIER TAIL, ONE VBN UNIT
-XMT1 tail_first VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* TAIL CURRENT SOURCE
+* The preamplifier's tail is a copy of (Vg - Vgs(MF)) over RB, where Vg is two lvt Vgs at
+* low density. It falls with temperature about as the input pair's mobility does, which
+* keeps the pair's ratio offset flat. MF runs at about nine times the density of the
+* diodes, so a PTAT part of its Vgs steepens the fall. VBN is not used inside the block.
+XMB gate_stack VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 25 nA
+XMD1 gate_stack gate_stack stack_mid VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2 stack_mid stack_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF ref_drain gate_stack ref_source VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB ref_source VSS VSS sky130_fd_pr__res_high_po_0p35 l=5000  $ 4.7 Mohm, about 60 nA at tt
+XMPD ref_drain ref_drain VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPM tail_gate ref_drain VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMND tail_gate tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* INPUT PAIR, 5 AGAINST 8 UNITS
-* The width ratio sets the rising threshold near 20 mV. Every unit is its own
-* instance so that each draws its own mismatch.
-XMIP1 first_p INP tail_first VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIP2 first_p INP tail_first VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIP3 first_p INP tail_first VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIP4 first_p INP tail_first VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIP5 first_p INP tail_first VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIN1 first_n INN tail_first VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIN2 first_n INN tail_first VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIN3 first_n INN tail_first VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIN4 first_n INN tail_first VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIN5 first_n INN tail_first VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIN6 first_n INN tail_first VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIN7 first_n INN tail_first VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIN8 first_n INN tail_first VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PREAMPLIFIER TAIL, FOUR REFERENCE UNITS
+XMT tail_first tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
+
+* INPUT PAIR, 4 AGAINST 5 UNITS
+* Each unit is four lvt W=0.42 L=8 devices in series, an L of 32 um, so the pair sits in
+* moderate to strong inversion at 240 nA and the offset of the width ratio follows the
+* tail current rather than UT. Every device is its own instance for its own mismatch draw.
+XMIP11 first_p INP inp_1_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP12 inp_1_1 INP inp_1_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP13 inp_1_2 INP inp_1_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP14 inp_1_3 INP tail_first VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP21 first_p INP inp_2_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP22 inp_2_1 INP inp_2_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP23 inp_2_2 INP inp_2_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP24 inp_2_3 INP tail_first VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP31 first_p INP inp_3_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP32 inp_3_1 INP inp_3_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP33 inp_3_2 INP inp_3_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP34 inp_3_3 INP tail_first VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP41 first_p INP inp_4_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP42 inp_4_1 INP inp_4_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP43 inp_4_2 INP inp_4_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP44 inp_4_3 INP tail_first VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN11 first_n INN inn_1_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN12 inn_1_1 INN inn_1_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN13 inn_1_2 INN inn_1_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN14 inn_1_3 INN tail_first VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN21 first_n INN inn_2_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN22 inn_2_1 INN inn_2_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN23 inn_2_2 INN inn_2_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN24 inn_2_3 INN tail_first VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN31 first_n INN inn_3_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN32 inn_3_1 INN inn_3_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN33 inn_3_2 INN inn_3_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN34 inn_3_3 INN tail_first VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN41 first_n INN inn_4_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN42 inn_4_1 INN inn_4_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN43 inn_4_2 INN inn_4_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN44 inn_4_3 INN tail_first VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN51 first_n INN inn_5_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN52 inn_5_1 INN inn_5_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN53 inn_5_2 INN inn_5_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN54 inn_5_3 INN tail_first VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PREAMPLIFIER LOADS
 XMLP1 first_p first_p VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -26,41 +64,41 @@ XMLP2 first_p first_p VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.1
 XMLN1 first_n first_n VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLN2 first_n first_n VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* HYSTERESIS STAGE TAIL, TWO VBP UNITS
-* One instance with mult, since the tail's own draw serves nothing.
-XMU tail_second VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+* HYSTERESIS STAGE TAIL, FOUR REFERENCE UNITS
+XMU tail_second ref_drain VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 
 * HYSTERESIS STAGE PAIR
-XMSP1 second_p first_p tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSP2 second_p first_p tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSP3 second_p first_p tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSP4 second_p first_p tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSN1 second_n first_n tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSN2 second_n first_n tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSN3 second_n first_n tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSN4 second_n first_n tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP1 second_p first_p tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP2 second_p first_p tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP3 second_p first_p tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP4 second_p first_p tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSN1 second_n first_n tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSN2 second_n first_n tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSN3 second_n first_n tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSN4 second_n first_n tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CROSS-COUPLED LOAD
 * Each cross-coupled side carries one narrow long device more than its diode side,
-* about a tenth more current, which gives about 4 mV of hysteresis.
-XMDP1 second_p second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDP2 second_p second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCP1 second_p second_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCP2 second_p second_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCP3 second_p second_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDN1 second_n second_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDN2 second_n second_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCN1 second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCN2 second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCN3 second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about a tenth more current, which sets the hysteresis.
+XMDP1 second_p second_p VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDP2 second_p second_p VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCP1 second_p second_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCP2 second_p second_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCP3 second_p second_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDN1 second_n second_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDN2 second_n second_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCN1 second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCN2 second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCN3 second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT STAGE
 XMO drive second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
-XMR1 drive VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Weak pull-up that holds drive high while VBN is at VSS, so COMP is low in
-* power-down. It carries no current at rest because drive is then high.
-XMK1 keep VBN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMK2 drive VBN keep VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR drive ref_drain VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+* Weak pull-up that holds drive high while the bias is off, so that COMP is low. Its gate
+* is the local diode stack, which sits at VSS in power-down, so that no decision couples
+* into a shared bias line.
+XMK1 keep gate_stack VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK2 drive gate_stack keep VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNI COMP drive VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPI COMP drive VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -71,5 +109,9 @@ CW3 second_p VSS 3f
 CW4 second_n VSS 3f
 CW5 drive VSS 2f
 CW6 COMP VSS 2f
+CW7 gate_stack VSS 2f
+CW8 ref_drain VSS 2f
+CW9 tail_gate VSS 2f
+CW10 tail_first VSS 3f
 
 .ends lesvane_comparator
