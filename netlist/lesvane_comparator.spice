@@ -1,11 +1,11 @@
 .subckt lesvane_comparator VDD VSS INP INN VBP VBN COMP
 
-* TAIL CURRENT SOURCE
-* The preamplifier's tail is a copy of (Vg - Vgs(MF)) over RB, where Vg is two lvt Vgs at
-* low density. It falls with temperature about as the input pair's mobility does, which
-* keeps the pair's ratio offset flat. MF runs at about nine times the density of the
-* diodes, so a PTAT part of its Vgs steepens the fall. VBN is not used inside the block.
-XMB gate_stack VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 25 nA
+* REFERENCE CURRENT
+* The reference is two lvt Vgs at low density less the Vgs of MF, across RB. It falls with
+* temperature about as the input pair's mobility does, which keeps the pair's offset flat.
+* MF runs at a far higher density than the diodes, so the PTAT part of the difference
+* steepens the fall. VBN has no load inside the block.
+XMB gate_stack VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD1 gate_stack gate_stack stack_mid VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2 stack_mid stack_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF ref_drain gate_stack ref_source VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -15,12 +15,14 @@ XMPM tail_gate ref_drain VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58
 XMND tail_gate tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PREAMPLIFIER TAIL, FOUR REFERENCE UNITS
+* Wide units, so that VDsat stays near 40 mV against about 100 mV of tail at ss, 1.62 V, -20 C.
 XMT tail_first tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
 
 * INPUT PAIR, 4 AGAINST 5 UNITS
-* Each unit is four lvt W=0.42 L=8 devices in series, an L of 32 um, so the pair sits in
-* moderate to strong inversion at 240 nA and the offset of the width ratio follows the
-* tail current rather than UT. Every device is its own instance for its own mismatch draw.
+* Each unit is four lvt W=0.42 L=8 devices in series, so the pair sits in moderate to
+* strong inversion at 240 nA and the offset of the width ratio follows the tail current
+* rather than UT. Regular-Vt devices leave the tail under 20 mV at ss and -20 C. Each
+* device is its own instance for its own mismatch draw.
 XMIP11 first_p INP inp_1_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIP12 inp_1_1 INP inp_1_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIP13 inp_1_2 INP inp_1_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -59,15 +61,19 @@ XMIN53 inn_5_2 INN inn_5_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 
 XMIN54 inn_5_3 INN tail_first VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PREAMPLIFIER LOADS
+* Two diodes and one cross-coupled device a side give a gain of about four, so that the
+* second stage's offset counts little, while no side latches.
 XMLP1 first_p first_p VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLP2 first_p first_p VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMXP first_p first_n VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLN1 first_n first_n VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLN2 first_n first_n VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMXN first_n first_p VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* HYSTERESIS STAGE TAIL, FOUR REFERENCE UNITS
-XMU tail_second ref_drain VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+* SECOND STAGE TAIL, SIX REFERENCE UNITS
+XMU tail_second ref_drain VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
 
-* HYSTERESIS STAGE PAIR
+* SECOND STAGE PAIR
 XMSP1 second_p first_p tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSP2 second_p first_p tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSP3 second_p first_p tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -77,30 +83,42 @@ XMSN2 second_n first_n tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 a
 XMSN3 second_n first_n tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSN4 second_n first_n tail_second VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* CROSS-COUPLED LOAD
-* Each cross-coupled side carries one narrow long device more than its diode side,
-* about a tenth more current, which sets the hysteresis.
-XMDP1 second_p second_p VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDP2 second_p second_p VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCP1 second_p second_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCP2 second_p second_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCP3 second_p second_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDN1 second_n second_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDN2 second_n second_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCN1 second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCN2 second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCN3 second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SECOND STAGE LOAD
+* One cross-coupled unit against two diodes doubles the gain and does not latch.
+XMDP1 second_p second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDP2 second_p second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCP second_p second_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN1 second_n second_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN2 second_n second_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCN second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* HYSTERESIS
+* A sink of about 3 nA pulls on first_p while COMP is high and on first_n while it is
+* low, which moves the preamplifier's balance by half the window each way. The window is
+* then set by a current ratio and the pair's gm, not by a latch's unit mismatch.
+XMHP hyst_p tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSWP first_p COMP hyst_p VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHN hyst_n tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSWN first_n drive hyst_n VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT STAGE
-XMO drive second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+* XMO copies a second stage diode unit against two reference units in XMR, so that drive
+* switches where the second stage balances.
+XMO drive second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 XMR drive ref_drain VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-* Weak pull-up that holds drive high while the bias is off, so that COMP is low. Its gate
-* is the local diode stack, which sits at VSS in power-down, so that no decision couples
-* into a shared bias line.
-XMK1 keep gate_stack VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMK2 drive gate_stack keep VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNI COMP drive VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPI COMP drive VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* POWER-DOWN HOLD
+* XMWN pulls sleep low once the diode stack carries current, and only the leakage of
+* XMWP pulls it high otherwise. The keeper then holds drive high in power-down and is
+* fully off while the bias runs, so that it neither moves a threshold nor couples a
+* decision into a bias line.
+XMWN sleep gate_stack VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWP sleep VDD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAP awake sleep VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAN awake sleep VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK drive awake VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * WIRE ESTIMATES
 CW1 first_p VSS 3f
