@@ -4,29 +4,55 @@ Comparator
 Design
 ------
 
-``lesvane_comparator`` has three stages. A preamplifier turns the input difference into a
-difference of two PMOS diode voltages, a hysteresis stage with a cross-coupled NMOS load
-makes the decision, and an output stage drives COMP to the rails.
+``lesvane_comparator`` has a reference of its own, a preamplifier whose input-pair width
+ratio sets the threshold, a second gain stage and an output stage. The hysteresis is a
+small switched current on the preamplifier's outputs.
 
-- The preamplifier tail is one VBN unit (250 nA). The input pair is built of separate
-  ``nfet_01v8`` units of W=4 L=2, five on INP (VREF) against eight on INN (OUT), in weak
-  inversion. At equal currents the pair is balanced when INP - INN is about 18 mV, the
-  centre of the hysteresis window.
-- The preamplifier loads are two ``pfet_01v8`` W=0.5 L=20 diodes a side, in strong
-  inversion. The gain from the pair to these nodes is about 3.6, so the next stage's
-  offset is divided by it.
-- The hysteresis stage is a PMOS pair (four W=4 L=1 units a side) on two VBP units
-  (500 nA). Its load is two diode-connected and two cross-coupled ``nfet_01v8`` W=1 L=4
-  units a side, plus one W=0.42 L=8 device on each cross-coupled side. That extra device
-  gives the cross-coupled side about a tenth more current than the diode side, which sets
-  the hysteresis.
-- The output stage is an NMOS (two W=1 L=1) against one VBP unit, followed by a CMOS
-  inverter. At rest the NMOS is off and its node is held high at no current. A weak PMOS
-  pull-up gated by VBN (two W=0.5 L=20 in series) holds that node high when VBN is at VSS,
-  so COMP is low in power-down and while the bias comes up.
+- The reference is a Vgs over a poly resistor. MB (a narrow VBP unit) feeds two lvt diodes
+  at low density, and the follower MF puts their two Vgs less its own across RB
+  (``res_high_po_0p35``, l=5000, about 4.7 Mohm). The current is about 60 nA at tt and
+  falls by about 40% from -20 C to 85 C, about as the input pair's mobility falls. MF runs
+  at a far higher density than the diodes, and the PTAT part of that difference steepens
+  the fall. The reference is not a loop, so it needs no start-up.
+- The preamplifier tail is four units of the reference (about 240 nA at tt). The input
+  pair is ``nfet_01v8_lvt``, four units on INP (VREF) against five on INN (OUT). Each unit
+  is four W=0.42 L=8 devices in series, so the pair works in moderate to strong inversion,
+  where the offset of the 5/4 ratio follows the square root of current over mobility and
+  not UT. At a fixed current the ratio offset rises with temperature, and the falling
+  reference cancels that to within 0.9 mV over the five corners.
+- Each preamplifier side has two ``pfet_01v8`` W=0.5 L=20 diodes and one device of the
+  same size with its gate on the other side. The preamplifier gain is then about four, so
+  that the second stage's offset counts for little. The loads do not latch.
+- The second stage is a PMOS pair (four W=4 L=2 units a side) on six reference units
+  (about 360 nA), loaded by two NMOS diode units and one cross-coupled unit a side.
+- The output stage compares a copy of one second-stage diode unit (XMO) with two
+  reference units (XMR, about 120 nA), so that drive switches where the second stage
+  balances. A CMOS inverter drives COMP.
+- The hysteresis comes from two sinks of about 3 nA, copies of the reference. One pulls on
+  first_p while COMP is high and the other on first_n while COMP is low, so the
+  preamplifier's balance moves by half the window each way. The window is about 4.3 mV at
+  tt and is set by a current ratio and the pair's gm, not by a latch's unit mismatch.
+- In power-down (VBP at VDD, VBN at VSS) the diode stack falls to VSS. XMWN then releases
+  sleep, the leakage of XMWP takes it high, and the keeper XMK holds drive high, so COMP is
+  low. While the bias runs, sleep is low and the keeper's gate sits at VDD.
 
-The two-stage form was chosen over a single pair with a cross-coupled PMOS load (see the
-design failures below).
+The comparator draws nothing from VBN, and VBP drives only the gate of MB. Its decisions
+move only local nodes, so they do not reach the shared lines.
+
+Sizes
+-----
+
+- The input units are lvt because the pair's Vgs in moderate inversion, with regular-Vt
+  devices, left the tail at 17 to 96 mV across corners. With lvt the tail is about 100 mV at
+  ss_n20C_1v62, and the tail units are W=4 L=4 so that their VDsat stays near 40 mV.
+- The ratio is 5/4 because inversion only adds to a ratio's weak-inversion offset, and the
+  earlier 8/5 pair, mostly in weak inversion, already gave 23.8 mV at ff_085C_1v98. A
+  smaller ratio needs more current for 20 mV.
+- Four devices in series give the pair a W/L low enough for moderate inversion at 240 nA,
+  with about 190 fF at INN. Longer stacks raise the input capacitance.
+- The offset that the preamplifier loads add falls with their length only, so the loads
+  are the longest single devices (L=20). Stacks of two would halve it and double the
+  capacitance on the preamplifier outputs (see the design failures).
 
 Ports
 -----
@@ -36,9 +62,9 @@ Port             Dir   Description
 ================ ===== ==============================================================
 VDD, VSS         sup   supply
 INP              in    VREF
-INN              in    the OTA's OUT, about 174 fF at tt_025C_1v80
-VBP, VBN         in    bias lines, two VBP units and one VBN unit, plus one VBP unit
-                       in the output stage
+INN              in    the OTA's OUT, about 189 fF at tt_025C_1v80
+VBP              in    gate of MB only
+VBN              in    not loaded, kept for the chain's wiring
 COMP             out   high when VREF - OUT exceeds the rising threshold, drives one
                        ``sky130_fd_sc_hd__inv_1``
 ================ ===== ==============================================================
@@ -46,105 +72,149 @@ COMP             out   high when VREF - OUT exceeds the rising threshold, drives
 Results
 -------
 
-All figures below are from the schematic (no layout exists for this block). The decks
-are listed in ``bench/block/blocks.toml``, and each corner's figures come from
-``signoff sim bench/block/blocks.toml DECK --corner CORNER --samples 0``, with
-``reltol=1e-4``, ``gmin=1e-14`` and ``rshunt=1e14`` as in the sign-off configuration.
-COMP drives a kit ``inv_1`` in every deck, and both inputs are fed through 10 kohm.
+All figures are from the schematic (no layout exists for this block). The block decks are
+in ``bench/block/blocks.toml`` and each figure comes from ``signoff sim
+bench/block/blocks.toml DECK --corner CORNER --samples 0``. The crossed corners
+(ss_085C_1v62, ff_n20C_1v98) were run with the same decks from a scratch configuration
+that adds the two corners in the form of ``signoff/lesvane_crossed.toml``. COMP drives a
+kit ``inv_1`` in every deck, and both inputs are fed through 10 kohm.
 
 Thresholds are VREF - OUT at which COMP crosses VDD/2 while OUT ramps at 2 mV/ms, first
-down and then back up. The first three columns use a bench-side bias stub (one
-diode-connected unit on each line at a fixed 250 nA, ``comparator_threshold``). The last
-two use the bias block's own lines, whose current follows the beta multiplier
-(``comparator_bias``).
+down and then back up, on the bias block's own lines (``comparator_bias``). Current and
+input capacitance are from ``comparator_threshold``, with its bias stub of 250 nA on each
+line. Delay is from the moment OUT passes a threshold to COMP crossing VDD/2, for a step to
+5 mV past it (``comparator_delay``).
 
-============== ========== ========== ========== ============= ===========
-Corner         Rising mV  Falling mV Hyst. mV   Rising, bias  Hyst., bias
-============== ========== ========== ========== ============= ===========
-tt_025C_1v80   19.9       16.5       3.4        19.9          3.3
-ss_n20C_1v62   16.9       14.6       2.3        16.9          2.6
-ff_085C_1v98   23.8       19.4       4.3        23.7          3.8
-============== ========== ========== ========== ============= ===========
+============== ======= ======= ======= ========= ========= ======= ======= =========
+Corner         Rising  Falling Hyst.   Rest      Tripped   Delay   Delay   INN
+               mV      mV      mV      nA        nA        rise us fall us fF
+============== ======= ======= ======= ========= ========= ======= ======= =========
+tt_025C_1v80   20.23   15.88   4.35    773       891       1.93    1.50    189
+ss_n20C_1v62   19.75   15.77   3.98    892       1027      1.79    1.33    206
+ff_085C_1v98   20.58   16.17   4.41    610       702       2.35    1.89    182
+ss_085C_1v62   20.41   17.12   3.29    534       615       not run not run 186
+ff_n20C_1v98   19.82   14.28   5.54    988       1142      not run not run 193
+============== ======= ======= ======= ========= ========= ======= ======= =========
 
-The threshold is not flat over temperature. From ss at -20 C to ff at 85 C it rises by
-about 40%, close to proportional to absolute temperature. A sweep of the pair's unit size
-and current (W=4 L=1 to W=0.42 L=16, 40 to 400 nA a side, bias current proportional to
-temperature over the poly resistor) gave the same 33 to 40% rise every time. The ratio
-offset scales with n UT times a factor that grows with the inversion level, and every
-current that the beta multiplier can supply rises with temperature, so the inversion
-level does not fall fast enough to cancel UT. Only a current falling about as 1/T in
-strong inversion came out flat, which this bias does not provide. The threshold therefore
-adds about 0.8 dB to the detector's own loss at 85 C, as for a weak-inversion pair.
-
-The ramp stands in for a DC sweep because signoff runs ngspice in its HSPICE mode, in
-which a DC sweep solves every point from scratch and loses the state of the hysteresis
-stage. Under signoff the DC sweep read a hysteresis of -3.05 mV at tt_025C_1v80. The
-same sweep run with ``ngspice -b`` on the deck's earlier form, with the kit's ``tt``
-section and ngspice's default options, gave 19.875 and 16.575 mV in 0.05 mV steps, so
-the ramp reads the window about 0.045 mV wider on each side.
-
-Mismatch, 30 samples at tt_025C_1v80 (``signoff sim bench/block/blocks.toml
-comparator_threshold --corner tt_025C_1v80 --samples 30``):
+The rising threshold stays within 19.7 and 20.6 mV over the five corners, against 16.9 to
+23.8 mV for the earlier weak-inversion pair. Mismatch, 30 samples at tt_025C_1v80
+(``signoff sim bench/block/blocks.toml comparator_threshold --corner tt_025C_1v80
+--samples 30``):
 
 ================== ========= ========= ========= =========
 Figure             Mean      Sigma     Min       Max
 ================== ========= ========= ========= =========
-rising threshold   19.85 mV  1.34 mV   17.72 mV  22.77 mV
-falling threshold  16.45 mV  1.26 mV   14.02 mV  18.77 mV
-hysteresis         3.40 mV   0.94 mV   1.05 mV   5.08 mV
+rising threshold   20.23 mV  1.68 mV   17.42 mV  24.19 mV
+falling threshold  15.90 mV  1.71 mV   12.83 mV  19.98 mV
+hysteresis         4.33 mV   0.18 mV   4.00 mV   4.74 mV
+current at rest    773 nA    27 nA     713 nA    833 nA
+current, tripped   892 nA    32 nA     821 nA    962 nA
 ================== ========= ========= ========= =========
 
-Delay from the moment OUT passes a threshold to COMP crossing VDD/2, with OUT stepped
-from rest to 5 mV past the rising threshold and then to 5 mV past the falling one
-(100 ns edges, ``comparator_delay``). The current and input columns are from
-``comparator_threshold``.
+Power-down (``comparator_powerup``, VBN at VSS and VBP at VDD from the stub, then the stub
+currents ramp up over 5 us):
 
-============== ========== ========== ============ ============ ===========
-Corner         Rise us    Fall us    Rest nA      Tripped nA   Input fF
-============== ========== ========== ============ ============ ===========
-tt_025C_1v80   1.06       0.94       735          1012         174
-ss_n20C_1v62   0.97       0.86       729          981          193
-ff_085C_1v98   1.18       0.98       739          1115         167
-============== ========== ========== ============ ============ ===========
+============== ============= ================== ==================
+Corner         Current nA    COMP, power-down   COMP, bias ramp
+============== ============= ================== ==================
+tt_025C_1v80   1.86          2.2 nV             1.5 uV
+ss_n20C_1v62   0.018         0.7 nV             1.8 uV
+ff_085C_1v98   0.48          9.1 nV             0.8 uV
+============== ============= ================== ==================
 
-The current columns are with the 250 nA stub, so they do not include the bias spread.
-With the supply on and VBN at VSS and VBP at VDD, the block draws 0.003 nA at tt, 0.002 nA
-at ss and 0.082 nA at ff, and COMP stays at VSS. While the stub currents ramp up over
-5 us, COMP stays below 1 uV (``comparator_powerup``). The earlier figures of 0.045, 0.036
-and 0.13 nA were mostly gmin: signoff's ``run.sp`` for tt with ``gmin=1e-12``, run with
-``ngspice -b``, reads 0.047 nA.
+The earlier block drew 0.003 nA at tt here. The path of the new block's few nA has not been
+traced.
+
+Decisions on the chain's own lines
+----------------------------------
+
+``bench/comparator_lines.spice`` places the comparator on the bias block with the OTA and
+the detector on their lines, the OTA's inputs at rest and its own OUT left to itself. OUT
+is a bench source through 10 kohm, ramped at 2 mV/ms from 12 mV below VREF through the
+rising trip to 28 mV below, and then from 21 mV below back through the falling trip. It
+prints ``extra_transitions`` (COMP crossings of VDD/2 beyond one rise and one fall, or 100
+when either is missing) and ``kick_mv``, the largest move of VREF, VBN or VBP within 30 us
+after each decision against its value 2 us before. The rows ``comparator_chatter`` and
+``comparator_kick`` in ``signoff/lesvane.toml`` hold them at 0 and 1 mV. Figures from
+``signoff sim signoff/lesvane.toml comparator_lines --corner CORNER --samples 0``,
+schematic:
+
+============== ================== ========== ===============
+Corner         extra_transitions  kick_mv    CPU, s
+============== ================== ========== ===============
+tt_025C_1v80   0                  0.33       29
+ss_n20C_1v62   0                  0.29       28
+ff_085C_1v98   0                  0.36       32
+ss_085C_1v62   0                  0.27       27
+ff_n20C_1v98   0                  0.39       29
+============== ================== ========== ===============
+
+The CPU column is ngspice's ``rusage time`` of one run on a loaded machine. The crossed
+corners are from the scratch configuration.
+
+The same deck with the earlier netlist at ff_085C_1v98 printed 4 extra transitions and a
+kick of 31 mV, so the deck sees the fault it was written for.
+
+Headroom
+--------
+
+At ss_n20C_1v62 with OUT 17 mV below VREF (COMP low), every device that works saturated
+keeps VDS at least 57 mV above its VDsat: the second stage tail MU by 57 mV, the
+preamplifier tail MT by 61 mV, MF by 90 mV, the top input devices by 180 mV and the rest by
+more. With OUT 25 mV below VREF (COMP high) MT keeps 58 mV and MU 59 mV. In the switched
+second stage the cross-coupled unit on the low side keeps 34 mV, which does not matter once
+the stage has switched. The lower three devices of each input stack work in the linear
+region by design. These figures are from a scratch operating-point deck on the bias
+block's lines (``ngspice`` with signoff's ``run.sp`` header for the corner), not from a
+signoff bench.
+
+The preamplifier gain is 4.2 at tt_025C_1v80, from a DC sweep of the same kind.
 
 Design failures
 ---------------
 
 - A single pair with a diode and cross-coupled PMOS load took 8.5 us for a 5 mV step at
-  tt. The side that is off sits near VDD and must fall by about a PMOS threshold (1 V)
-  before the feedback acts, on several hundred fF of load gates, with a few tens of nA of
-  overdrive current. The load could not be made small enough for speed and still meet the
-  offset, and the PMOS diode drop (1.18 V at ss, -20 C) left the NMOS pair almost no
-  headroom. The fix was the preamplifier, which keeps the large, well-matched devices on
-  low-impedance nodes, and a hysteresis stage with small NMOS loads whose off side only has
-  to rise by one NMOS Vgs.
-- With a single VBP unit in the hysteresis stage the delay was 1.6 to 2.0 us. A second unit
-  brought it to about 1 us.
-- A hysteresis ratio from whole load units would need about 20 against 21 units. The
-  extra narrow long device gives the small ratio instead, and its systematic error moves
-  only the hysteresis.
-- The first power-down pull-down was an NMOS gated by VBP. At ff VBP sits near 1 V, so the
-  pull-down held COMP at 0.4 V when it should have been high. The weak pull-up gated by VBN
-  replaced it. It carries no current at rest and at most a few tens of nA at ff when COMP
-  is high.
+  tt. The fix was a preamplifier ahead of the decision stage.
+- The first power-down pull-down was an NMOS gated by VBP. At ff VBP sits near 1 V, so it
+  held COMP at 0.4 V when it should have been high.
 - ``nfet_01v8`` W=0.42 L=20 fails the model's parameter check at ss, -20 C (negative
-  Pclm). No device in the block uses that size.
-- On the bias block's own lines at ff_085C_1v98 (``comparator_bias``), COMP changed state
-  35 times over 33 us at the rising trip while OUT ramped at 2 mV/ms, and 3 times at the
-  falling trip. Each decision moved VREF, which is the comparator's INP, by up to 10 mV
-  and VBN by up to 35 mV. The deck leaves VBN and VBP unloaded and VREF with only the bias
-  block's own filter. With 0.2 pF on VBN, 0.3 pF on VBP and 0.5 pF on VREF added to
-  signoff's ``run.sp`` (``ngspice -b``), one extra pulse was left at the rising trip and
-  none at the falling one. Not fixed yet. In the chain the lines also carry the OTA's
-  gates, and the qualifier needs eight consecutive high samples at 1 MHz. The deck takes
-  the first rise, and the first fall after the ramp turns.
+  Pclm). A keeper stack of ``pfet_01v8`` W=0.42 L=20 also stopped the ss runs. No device in
+  the block uses either size.
+- The weak-inversion pair (8 against 5 units of W=4 L=2 on one VBN unit) had a threshold of
+  n UT ln(8/5), 16.9 mV at ss_n20C_1v62 and 23.8 mV at ff_085C_1v98. A sweep of unit size
+  and of beta-multiplier currents left the same 33 to 40% rise, since every such current
+  rises with temperature. The fix was the reference above and the lvt pair in moderate to
+  strong inversion.
+- On the bias block's lines at ff_085C_1v98 the earlier block changed state 35 times in
+  33 us at the rising trip, and each decision moved VREF by up to 10 mV and VBN by 35 mV.
+  The cause was the keeper, two long PMOS gated by VBN in series with drive, which swings
+  rail to rail, and the tail and output units on VBN and VBP. The fix moved every bias
+  gate but MB onto the local reference and gated the keeper from a local static node.
+- Regular-Vt input units left the tail 17 to 96 mV above VSS, too little for any tail
+  device at ss, -20 C. The units are lvt.
+- Cross-coupled NMOS loads in the second stage set the hysteresis from the mismatch of a
+  few load units. With a gain of 1.7 ahead of them the hysteresis was 1.2 to 7.7 mV over
+  30 samples, and load units four times larger made the decision take 5 us or more. The switched sinks on
+  the preamplifier outputs replaced them (4.0 to 4.7 mV over 30 samples).
+- A preamplifier with stacked loads (L=40) had a threshold sigma of 1.15 mV and a delay of
+  5.3 us, because its outputs saturate while the input sits 20 mV from the trip and recover
+  slowly. Single L=20 loads give 1.68 mV and 1.9 us.
+- A keeper of four long PMOS gated by the diode stack still carried tens of nA at
+  ff_085C_1v98, which moved the output stage's switching point and the rising threshold to
+  25 mV there. The keeper now has its gate at VDD while the bias runs.
 
-What was not run: noise, the comparator inside the full chain, and a supply ramp with the
-bias block.
+Open items
+----------
+
+- The rising threshold's sigma is 1.68 mV against the comparator's share of 1.6 mV. With
+  the OTA's 1.2 mV it combines to about 2.1 mV, under the specification's 2.5 mV but over
+  the 2.0 mV budget. By hand, from the kit's Vth mismatch coefficients, about 1.0 mV
+  of it is the input pair and about 1.1 mV the preamplifier loads. Longer loads lower it
+  at the cost of delay.
+- The delay for a 5 mV step is 1.9 us at tt and 2.35 us at ff_085C_1v98 against about
+  1.5 us. About two thirds of it at tt is the preamplifier's recovery from its rest
+  point, 20 mV from the trip. The chain's OUT approaches the trip at about 0.75 mV/us rather than in a step.
+- Hysteresis at ss_085C_1v62 is 3.29 mV, the least of the corners.
+- Not run: delay and power-down at the crossed corners, noise, the threshold and
+  false-wake model with the new block (model/characterise.py), and the chain benches other
+  than one wake at ff_085C_1v98.
