@@ -111,7 +111,7 @@ XMPI COMP drive VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.5
 
 * POWER-DOWN HOLD
 * A ratioed inverter on the diode stack. In power-down the stack sits at VSS and the long
-* PMOS take sleep high. While the bias runs XMWN holds it low against a few nA, and the
+* PMOS take sleep high. While the bias runs XMWN holds it low against up to 50 nA, and the
 * keeper's gate sits at VDD, so that it neither moves a threshold nor couples a decision
 * into a bias line.
 XMWN sleep gate_stack VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

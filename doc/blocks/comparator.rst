@@ -32,9 +32,11 @@ small switched current on the preamplifier's outputs.
   first_p while COMP is high and the other on first_n while COMP is low, so the
   preamplifier's balance moves by half the window each way. The window is about 4.3 mV at
   tt and is set by a current ratio and the pair's gm, not by a latch's unit mismatch.
-- In power-down (VBP at VDD, VBN at VSS) the diode stack falls to VSS. XMWN then releases
-  sleep, the leakage of XMWP takes it high, and the keeper XMK holds drive high, so COMP is
-  low. While the bias runs, sleep is low and the keeper's gate sits at VDD.
+- In power-down (VBP at VDD, VBN at VSS) the diode stack falls to VSS. A ratioed inverter
+  on it (XMWN against four long PMOS) then takes sleep high, and the keeper XMK holds drive
+  high, so COMP is low. While the bias runs, sleep is low and the keeper's gate sits at
+  VDD. The inverter draws about 2 nA at tt and about 50 nA at ff_085C_1v98 while the bias
+  runs, and nothing in power-down.
 
 The comparator draws nothing from VBN, and VBP drives only the gate of MB. Its decisions
 move only local nodes, so they do not reach the shared lines.
@@ -89,11 +91,11 @@ line. Delay is from the moment OUT passes a threshold to COMP crossing VDD/2, fo
 Corner         Rising  Falling Hyst.   Rest      Tripped   Delay   Delay   INN
                mV      mV      mV      nA        nA        rise us fall us fF
 ============== ======= ======= ======= ========= ========= ======= ======= =========
-tt_025C_1v80   20.23   15.88   4.35    773       891       1.93    1.50    189
+tt_025C_1v80   20.23   15.88   4.35    775       893       1.93    1.50    189
 ss_n20C_1v62   19.75   15.77   3.98    892       1027      1.79    1.33    206
-ff_085C_1v98   20.58   16.17   4.41    610       702       2.35    1.89    182
-ss_085C_1v62   20.41   17.12   3.29    534       615       not run not run 186
-ff_n20C_1v98   19.82   14.28   5.54    988       1142      not run not run 193
+ff_085C_1v98   20.57   16.17   4.40    662       753       2.35    1.89    182
+ss_085C_1v62   20.41   17.12   3.29    536       617       2.72    2.07    186
+ff_n20C_1v98   19.82   14.28   5.54    992       1147      1.48    1.19    193
 ============== ======= ======= ======= ========= ========= ======= ======= =========
 
 The rising threshold stays within 19.7 and 20.6 mV over the five corners, against 16.9 to
@@ -107,8 +109,8 @@ Figure             Mean      Sigma     Min       Max
 rising threshold   20.23 mV  1.68 mV   17.42 mV  24.19 mV
 falling threshold  15.90 mV  1.71 mV   12.83 mV  19.98 mV
 hysteresis         4.33 mV   0.18 mV   4.00 mV   4.74 mV
-current at rest    773 nA    27 nA     713 nA    833 nA
-current, tripped   892 nA    32 nA     821 nA    962 nA
+current at rest    775 nA    27 nA     715 nA    835 nA
+current, tripped   894 nA    32 nA     823 nA    964 nA
 ================== ========= ========= ========= =========
 
 Power-down (``comparator_powerup``, VBN at VSS and VBP at VDD from the stub, then the stub
@@ -117,13 +119,12 @@ currents ramp up over 5 us):
 ============== ============= ================== ==================
 Corner         Current nA    COMP, power-down   COMP, bias ramp
 ============== ============= ================== ==================
-tt_025C_1v80   1.86          2.2 nV             1.5 uV
-ss_n20C_1v62   0.018         0.7 nV             1.8 uV
-ff_085C_1v98   0.48          9.1 nV             0.8 uV
+tt_025C_1v80   0.008         2.6 nV             0.14 mV
+ss_n20C_1v62   0.005         0.8 nV             0.14 mV
+ff_085C_1v98   0.16          9.8 nV             0.09 mV
+ss_085C_1v62   0.087         4.5 nV             0.13 mV
+ff_n20C_1v98   0.008         5.2 nV             0.14 mV
 ============== ============= ================== ==================
-
-The earlier block drew 0.003 nA at tt here. The path of the new block's few nA has not been
-traced.
 
 Decisions on the chain's own lines
 ----------------------------------
@@ -142,11 +143,11 @@ schematic:
 ============== ================== ========== ===============
 Corner         extra_transitions  kick_mv    CPU, s
 ============== ================== ========== ===============
-tt_025C_1v80   0                  0.33       29
-ss_n20C_1v62   0                  0.29       28
-ff_085C_1v98   0                  0.36       32
-ss_085C_1v62   0                  0.27       27
-ff_n20C_1v98   0                  0.39       29
+tt_025C_1v80   0                  0.34       28
+ss_n20C_1v62   0                  0.27       29
+ff_085C_1v98   0                  0.36       30
+ss_085C_1v62   0                  0.28       28
+ff_n20C_1v98   0                  0.40       29
 ============== ================== ========== ===============
 
 The CPU column is ngspice's ``rusage time`` of one run on a loaded machine. The crossed
@@ -154,6 +155,22 @@ corners are from the scratch configuration.
 
 The same deck with the earlier netlist at ff_085C_1v98 printed 4 extra transitions and a
 kick of 31 mV, so the deck sees the fault it was written for.
+
+Chain wake near the trip
+------------------------
+
+``signoff sim signoff/lesvane.toml wake_m56 --corner ff_085C_1v98 --at pdbm=-57.2``
+(schematic, with the detector core extracted as in every chain testbench, netlist of
+commit 87e5a03, which differs from the present one in the power-down hold only) gave a
+wake_delay_us of 25.0. OUT had moved 22.1 mV from rest when WAKE rose, about 1.5 mV past
+the rising trip, and COMP rose once, 15.8 us after burst start, with no other transition.
+The run cost 14.8 core-minutes.
+
+The same command with ``--at pdbm=-56.8`` on the present netlist gave a wake_delay_us of
+22.0, with OUT 24.3 mV from rest when WAKE rose, about 3.7 mV past the trip, and one COMP
+rise 12.4 us after burst start (12.5 core-minutes). That run also shows a COMP pulse of
+0.5 us at 5.6 us, while the supply and the bias come up together. The qualifier holds its
+counter clear until OTA_RST falls, so the pulse does not reach WAKE.
 
 Headroom
 --------
@@ -166,7 +183,8 @@ second stage the cross-coupled unit on the low side keeps 34 mV, which does not 
 the stage has switched. The lower three devices of each input stack work in the linear
 region by design. These figures are from a scratch operating-point deck on the bias
 block's lines (``ngspice`` with signoff's ``run.sp`` header for the corner), not from a
-signoff bench.
+signoff bench, on the netlist of commit 87e5a03, whose other devices are those of the
+present one.
 
 The preamplifier gain is 4.2 at tt_025C_1v80, from a DC sweep of the same kind.
 
@@ -199,6 +217,10 @@ Design failures
 - A preamplifier with stacked loads (L=40) had a threshold sigma of 1.15 mV and a delay of
   5.3 us, because its outputs saturate while the input sits 20 mV from the trip and recover
   slowly. Single L=20 loads give 1.68 mV and 1.9 us.
+- A first power-down hold relied on the leakage of an off PMOS alone to take sleep high.
+  In power-down COMP then sat at VDD at ss_085C_1v62, and the block drew 278 nA at
+  ff_n20C_1v98 (``comparator_powerup``). Long PMOS gated by the diode stack now pull sleep
+  high.
 - A keeper of four long PMOS gated by the diode stack still carried tens of nA at
   ff_085C_1v98, which moved the output stage's switching point and the rising threshold to
   25 mV there. The keeper now has its gate at VDD while the bias runs.
@@ -211,10 +233,14 @@ Open items
   the 2.0 mV budget. By hand, from the kit's Vth mismatch coefficients, about 1.0 mV
   of it is the input pair and about 1.1 mV the preamplifier loads. Longer loads lower it
   at the cost of delay.
-- The delay for a 5 mV step is 1.9 us at tt and 2.35 us at ff_085C_1v98 against about
-  1.5 us. About two thirds of it at tt is the preamplifier's recovery from its rest
+- The delay for a 5 mV step is 1.9 us at tt, 2.35 us at ff_085C_1v98 and 2.7 us at
+  ss_085C_1v62 against about 1.5 us. About two thirds of it at tt is the preamplifier's recovery from its rest
   point, 20 mV from the trip. The chain's OUT approaches the trip at about 0.75 mV/us rather than in a step.
 - Hysteresis at ss_085C_1v62 is 3.29 mV, the least of the corners.
-- Not run: delay and power-down at the crossed corners, noise, the threshold and
+- In the chain, with EN rising with the supply, COMP pulses high for 0.5 us during the
+  ramp (see the chain wake above). The block testbench, whose stub currents ramp with the
+  supply already up, shows no pulse. The power-down hold releases drive before the second
+  stage holds it, and it should follow the reference current instead.
+- Not run: noise, the threshold and
   false-wake model with the new block (model/characterise.py), and the chain benches other
   than one wake at ff_085C_1v98.
