@@ -234,13 +234,14 @@ Open items
   of it is the input pair and about 1.1 mV the preamplifier loads. Longer loads lower it
   at the cost of delay.
 - The delay for a 5 mV step is 1.9 us at tt, 2.35 us at ff_085C_1v98 and 2.7 us at
-  ss_085C_1v62 against about 1.5 us. About two thirds of it at tt is the preamplifier's recovery from its rest
-  point, 20 mV from the trip. The chain's OUT approaches the trip at about 0.75 mV/us rather than in a step.
+  ss_085C_1v62 against about 1.5 us. About two thirds of it at tt is the preamplifier's
+  recovery from its rest point, 20 mV from the trip. The chain's OUT approaches the trip
+  at about 0.75 mV/us rather than in a step.
 - Hysteresis at ss_085C_1v62 is 3.29 mV, the least of the corners.
 - In the chain, with EN rising with the supply, COMP pulses high for 0.5 us during the
   ramp (see the chain wake above). The block testbench, whose stub currents ramp with the
-  supply already up, shows no pulse. The power-down hold releases drive before the second
-  stage holds it, and it should follow the reference current instead.
-- Not run: noise, the threshold and
-  false-wake model with the new block (model/characterise.py), and the chain benches other
-  than one wake at ff_085C_1v98.
+  supply already up, shows no pulse. The cause has not been traced. A likely one is that
+  the power-down hold releases drive before the second stage can hold it low.
+- Not run: noise, the threshold and false-wake model with the new block
+  (``model/characterise.py``), and the chain testbenches other than the two wakes at
+  ff_085C_1v98 above.
