@@ -169,8 +169,9 @@ The run cost 14.8 core-minutes.
 The same command with ``--at pdbm=-56.8`` on the present netlist gave a wake_delay_us of
 22.0, with OUT 24.3 mV from rest when WAKE rose, about 3.7 mV past the trip, and one COMP
 rise 12.4 us after burst start (12.5 core-minutes). That run also shows a COMP pulse of
-0.5 us at 5.6 us, while the supply and the bias come up together. The qualifier holds its
-counter clear until OTA_RST falls, so the pulse does not reach WAKE.
+0.5 us at 5.6 us, while the supply and the bias come up together (see the open items).
+The qualifier holds its counter clear until OTA_RST falls, so the pulse does not reach
+WAKE.
 
 Headroom
 --------
@@ -239,9 +240,13 @@ Open items
   at about 0.75 mV/us rather than in a step.
 - Hysteresis at ss_085C_1v62 is 3.29 mV, the least of the corners.
 - In the chain, with EN rising with the supply, COMP pulses high for 0.5 us during the
-  ramp (see the chain wake above). The block testbench, whose stub currents ramp with the
-  supply already up, shows no pulse. The cause has not been traced. A likely one is that
-  the power-down hold releases drive before the second stage can hold it low.
+  ramp (see the chain wake above). A 30 us run of the chain deck at ff_085C_1v98 from a
+  scratch configuration shows VREF - OUT at 26 mV when COMP rises and up to 45 mV between
+  3 and 8 us, so the pulse is a true decision on the OTA's start-up lag, the case of the
+  design review's R5. The earlier keeper, gated by VBN, hid it. The qualifier holds its
+  counter clear while OTA_RST is high. A hold gated from the preamplifier tail's mirror
+  removed the pulse at ff_085C_1v98 only while it was too weak to release drive at that
+  corner, so it was not kept.
 - Not run: noise, the threshold and false-wake model with the new block
   (``model/characterise.py``), and the chain testbenches other than the two wakes at
   ff_085C_1v98 above.
