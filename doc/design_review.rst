@@ -198,7 +198,11 @@ the finding now; where that run is still to come, it says so.
        which carries the input devices' bulk. In silicon that forward-biases
        the fingers' drains and the p-well to deep n-well junction.
      - serious
-     - @R18_FIX@
+     - The OTA holds VS_SIG and VS_REF on VBN_DET until the tail line carries
+       about a tenth of its current, and OUT on VREF while EN is low
+       (``lesvane_ota_hold``); the bias block pulls VG to VSS in power-down.
+       The worst excursion beyond the rails at an EN edge is a few mV at every
+       corner (``doc/blocks/ota.rst``).
      - ``wake_en`` (rail_excursion_v, project row ``en_edge_rails``) at the
        three corners and at ss_085C_1v62 in ``signoff/lesvane_crossed.toml``
    * - R19
@@ -207,7 +211,11 @@ the finding now; where that run is still to come, it says so.
        of 30 samples), so COMP chatters at its trip and the qualifier never
        sees 8 consecutive samples.
      - serious
-     - @R19_FIX@
+     - The comparator makes its own reference and draws nothing from VBN,
+       VBP drives one gate, and the power-down keeper is gated by a local
+       node that does not move in operation. The hysteresis is a switched
+       current on the preamplifier's outputs, set by a current ratio
+       (``doc/blocks/comparator.rst``).
      - ``comparator_lines`` (project rows ``comparator_chatter`` and
        ``comparator_kick``) at three corners; a chain wake at ff_085C_1v98
        with the peak just past the trip, in ``doc/design_notes.rst``
@@ -216,7 +224,13 @@ the finding now; where that run is still to come, it says so.
        width-ratio threshold follows absolute temperature while the
        detector's responsivity falls as 1/T.
      - serious
-     - @R20_FIX@
+     - The comparator's tail comes from a Vgs over a poly resistor and the
+       pair works in moderate to strong inversion, so the rising threshold
+       stays within 19.8 to 20.6 mV over five corners. The OTA's replica
+       current comes from a Vgs over a poly resistor too, which holds the
+       high-pass corner within 0.69 to 1.06 kHz at the three corners. The
+       model's threshold at 85 C is still short of -58.0 dBm, as listed in
+       ``signoff/pending``.
      - ``threshold`` (project row ``wake_threshold``, the model's threshold
        in dBm) at three corners and at ss_085C_1v62; ``wake_m56`` at
        ss_085C_1v62 in ``signoff/lesvane_crossed.toml``
@@ -225,7 +239,10 @@ the finding now; where that run is still to come, it says so.
        pole sets the reading, so it passed a model whose amplitude was 18%
        high.
      - serious
-     - @R21_FIX@
+     - The model is compared with the transistors at the band-pass peak of
+       OUT and at 6 us, and the larger error counts. A planted fault takes
+       the model's slow high-pass corner from the fast-phase run; it reads
+       46% at the peak and 12.9% at 6 us, so the old reading missed it.
      - ``agreement`` (``model_agreement``) and its planted fault
    * - R22
      - The detector tails (W=5 L=20) mirrored a W=1 L=4 reference, so each
