@@ -19,7 +19,7 @@ XRF RFP RFN VG front_end_silent
 * CHAIN WITH ITS LINE LOADS
 XBIAS VDD 0 EN VG VREF VBN_DET VBP VBN BIAS_OK lesvane_bias
 XDET VDD 0 RFP RFN VG VBN_DET VS_SIG VS_REF lesvane_detector
-XOTA VDD 0 VS_SIG VS_REF VREF OTA_RST OTA_FAST VBP VBN OUT_OTA lesvane_ota
+XOTA VDD 0 VS_SIG VS_REF VREF OTA_RST OTA_FAST VBP VBN VBN_DET EN OUT_OTA lesvane_ota
 XLOADOK BIAS_OK 0 0 VDD VDD BIAS_OK_N sky130_fd_sc_hd__inv_1
 
 * COMPARATOR ON A RAMPED OUT
@@ -45,7 +45,7 @@ set back_v = $&back
 set rest_v = $&rest
 set vref_v = $&vref_rest
 alter @VOUT[pwl] = [ 0 $vref_v 100u $vref_v 120u $top_v 8.12m $bottom_v 8.14m $back_v 14.64m $rest_v ]
-save v(COMP) v(VREF) v(VBN) v(VBP) v(HALF)
+save v(COMP) v(VREF) v(VBN) v(VBP) v(HALF) v(OUT)
 tran 50n 14.7m 0 1u
 
 * TRANSITIONS
@@ -63,13 +63,22 @@ if (rises lt 0.5) | (falls lt 0.5)
   let extra_transitions = 100
 end
 
-* KICK ON THE LINES
-* Each line's largest move within 30 us after the first rise and the last fall, against
-* its value 2 us before the decision.
+* DECISIONS
+* The first rise and the last fall after the release give the two thresholds, VREF - OUT
+* at each, and the kick: each line's largest move within 30 us after either, against its
+* value 2 us before. A run without both decisions prints failing values.
+let threshold_mv = 100
+let hysteresis_mv = -100
 let kick_mv = 100
 if (rises gt 0.5) & (falls gt 0.5)
-  meas tran rise_time when v(COMP)=v(HALF) rise=1
+  meas tran rise_time when v(COMP)=v(HALF) rise=1 td=100u
   meas tran fall_time when v(COMP)=v(HALF) fall=last
+  meas tran vref_up find v(VREF) at=rise_time
+  meas tran out_up find v(OUT) at=rise_time
+  meas tran vref_down find v(VREF) at=fall_time
+  meas tran out_down find v(OUT) at=fall_time
+  let threshold_mv = 1000*(vref_up - out_up)
+  let hysteresis_mv = threshold_mv - 1000*(vref_down - out_down)
   let kick = 0
   foreach edge rise_time fall_time
     let start = $edge - 2u
@@ -94,6 +103,8 @@ echo "rises = $&rises"
 echo "falls = $&falls"
 echo "extra_transitions = $&extra_transitions"
 echo "kick_mv = $&kick_mv"
+echo "threshold_mv = $&threshold_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
 rusage time
 .endc
 .end

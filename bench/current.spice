@@ -25,7 +25,7 @@ XRF RFP RFN VG front_end_silent
 * The blocks are joined as in lesvane_analog and lesvane, each on its own supply.
 XBIAS VDD_BIAS 0 EN VG VREF VBN_DET VBP VBN BIAS_OK lesvane_bias
 XDET VDD_DETECTOR 0 RFP RFN VG VBN_DET VS_SIG VS_REF lesvane_detector
-XOTA VDD_OTA 0 VS_SIG VS_REF VREF OTA_RST OTA_FAST VBP VBN OUT lesvane_ota
+XOTA VDD_OTA 0 VS_SIG VS_REF VREF OTA_RST OTA_FAST VBP VBN VBN_DET EN OUT lesvane_ota
 XCMP VDD_COMPARATOR 0 VREF OUT VBP VBN COMP lesvane_comparator
 XQUAL VDD_QUALIFIER 0 CLK EN BIAS_OK COMP OTA_RST OTA_FAST WAKE lesvane_qualifier
 * pin and wiring load of WAKE

@@ -1,6 +1,5 @@
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -9,7 +8,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = [ROOT / "bench" / "wake_en.spice", ROOT / "bench" / "block" / "en_edge.spice"]
 NODES = ["VS_SIG", "VS_REF", "XOTA.INN", "XOTA.INP", "OUT", "VREF"]
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def measurement(deck):
