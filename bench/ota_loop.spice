@@ -17,9 +17,13 @@ XBIAS VDD 0 EN VG VREF VBN_DET VBP VBN BIAS_OK lesvane_bias
 XLOADOK BIAS_OK 0 0 VDD VDD BIAS_OK_N sky130_fd_sc_hd__inv_1
 
 * DETECTOR OUTPUTS
-* About the source resistance of the detector's common source node.
-VSIG SIG_SRC 0 dc 0.4 ac 0
-VSREF SREF_SRC 0 0.4
+* About the source resistance of the detector's common source node, at a level above
+* VBN_DET at every corner, as the detector's own sources sit. The OTA's hold ties these
+* nodes to VBN_DET until the tail line runs, so a level below it pulls VBN_DET down and
+* keeps the hold closed: at 0.4 V the operating point at ss_n20C_1v62 came out with the
+* inputs tied and 15 dB of gain.
+VSIG SIG_SRC 0 dc 0.66 ac 0
+VSREF SREF_SRC 0 0.66
 RSIG_BAND SIG_SRC SIG_BAND 24k
 RREF_BAND_IN SREF_SRC SREF_BAND 24k
 RSIG_LOOP SREF_SRC SIG_LOOP 24k

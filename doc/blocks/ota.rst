@@ -406,6 +406,15 @@ not move (ff: 80.2 deg, 1109 Hz, 20.1 kHz). The sign-off configuration sets 1e-1
 Design failures met
 -------------------
 
+- With the holds in place, ``ota_loop`` at ss_n20C_1v62 read a pass band of 14.8 dB
+  (``signoff sim signoff/lesvane.toml ota_loop --corner ss_n20C_1v62 --samples 0``,
+  with "Dynamic gmin stepping failed" in its log). The testbench fed the OTA's inputs
+  from 0.4 V through 24 kohm, below VBN_DET. A closed hold then pulled VBN_DET down
+  towards 0.4 V, the tail sense read the tail line as off and kept the hold closed, so
+  the operating point settled with the inputs tied. At 0.62 V the same happened with
+  28.7 dB. The detector's own sources sit above VBN_DET at every corner, where a closed
+  hold lifts VBN_DET and opens itself, so the testbench now feeds 0.66 V, and the band
+  reads 40.0 dB at the three corners.
 - A regular pfet input pair needs 1.0 V of VSG at tt and 1.1 V at ss and
   -20 C, which VDD - VREF = 0.8 V cannot hold. The pair is lvt, with its bulk
   on the tail.
