@@ -399,6 +399,49 @@ power. At tt the same figures are 35.4 mV against 20.8 mV (the mean of the 30
 repairs of the review of the built chain; the present figures are under
 "Margin at 85 C" below.
 
+Margin at 85 C
+--------------
+
+Baseband is proportional to input power, so every margin below is 10 log10 of a
+baseband ratio, in dB of input power. The model's wake threshold is the lowest
+burst that wakes the mismatch-free die within 30 us, from block runs at the
+corner (``signoff sim signoff/lesvane.toml wake_threshold --corner C --samples
+0``, and ``signoff/lesvane_crossed.toml`` for ss_085C_1v62; model). The goal is
+-58.0 dBm at every corner, 2 dB below the -56 dBm burst.
+
+Before the repairs of the review of the built chain, the threshold was -58.60,
+-59.70 and -57.12 dBm at tt, ss_n20C_1v62 and ff_085C_1v98 and -57.05 dBm at
+ss_085C_1v62. The comparator's threshold followed absolute temperature (16.9 mV
+at ss_n20C_1v62 to 23.8 mV at ff_085C_1v98) while the detector's response falls
+as 1/T.
+
+============================================ ========= ========= ========= ============
+Attempt                                      tt        ss -20 C  ff 85 C   ss 85 C
+============================================ ========= ========= ========= ============
+before (the netlists of 6666c69 with the     -58.60    -59.70    -57.12    -57.05
+detector's tails at 250 nA)
+1. comparator threshold flat (19.8 to        -58.53    -59.08    -57.74    -57.53
+20.6 mV), OTA high-pass corner 0.69 to
+1.06 kHz, holds at the EN edge
+@ATTEMPTS@
+============================================ ========= ========= ========= ============
+
+The front end is within 7% of the swing that inductors of Q = 30 allow, and the
+OTA's gain and the comparator's 20 mV are the specification's, so what is left
+at 85 C is the detector's own loss of responsivity with temperature (n UT in
+its square law) and the time that the band-pass response takes to reach the
+threshold within the 30 us. A detector with a lower slope factor, or one whose
+response tracks the threshold, would be needed for the last few tenths of a dB;
+neither was tried here.
+
+On transistors, a burst set so that OUT's peak sits just past the trip at
+ff_085C_1v98 woke cleanly (``signoff sim signoff/lesvane.toml wake_m56 --corner
+ff_085C_1v98 --samples 0 --at pdbm=-56.8``, schematic with the detector
+extracted): OUT peaked about 3.7 mV past the trip, COMP rose once, and WAKE
+came 22.0 us after the burst started. At -57.2 dBm, about 1.5 mV past the trip,
+WAKE came at 25.0 us with one COMP transition (the comparator of the first cut
+of this repair).
+
 A WAKE before the burst
 -----------------------
 

@@ -110,15 +110,21 @@ XMNI COMP drive VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd
 XMPI COMP drive VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * POWER-DOWN HOLD
-* A ratioed inverter on the diode stack. In power-down the stack sits at VSS and the long
-* PMOS take sleep high. While the bias runs XMWN holds it low against up to 50 nA, and the
+* A ratioed inverter on VBN. In power-down VBN sits at VSS and the long PMOS take sleep
+* high, which pulls the diode stack down, so the reference stops at once instead of
+* decaying over tens of microseconds with the stack. While the bias runs XMWN, at about
+* two VBN units, holds sleep low against the PMOS, which it must overcome at enable while
+* the stack is still held low. The keeper's gate then sits at VDD, so that it neither
+* moves a threshold nor couples a decision into a bias line; VBN carries gates only.
+XMWN holds it low against up to 50 nA, and the
 * keeper's gate sits at VDD, so that it neither moves a threshold nor couples a decision
 * into a bias line.
-XMWN sleep gate_stack VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWN sleep VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWP1 sleep_1 gate_stack VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMWP2 sleep_2 gate_stack sleep_1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMWP3 sleep_3 gate_stack sleep_2 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMWP4 sleep gate_stack sleep_3 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSD gate_stack sleep VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMAP awake sleep VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMAN awake sleep VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK drive awake VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58

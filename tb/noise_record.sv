@@ -67,6 +67,7 @@ module noise_record;
   // COUNTING
   int  crossings [LEVELS];
   int  wakes [LEVELS];
+  bit  pending [LEVELS];                  // a crossing not yet followed by a WAKE
   real last [LEVELS];
   bit  counting_on [LEVELS];
   real now_swing [LEVELS];
@@ -77,6 +78,7 @@ module noise_record;
     for (int level = 0; level < LEVELS; level++) begin
       crossings[level] = 0;
       wakes[level] = 0;
+      pending[level] = 1'b0;
       last[level] = 0.0;
     end
     record_file = $fopen(record_path, "w");
@@ -99,15 +101,23 @@ module noise_record;
     now_swing[2] = swing(count_out[2], counting[2].chain.vref, counting[2].chain.out_offset);
     for (int level = 0; level < LEVELS; level++) begin
       counting_on[level] = $realtime > 2.0e6 && count_en[level] && !count_fast[level];
-      if (counting_on[level] && last[level] < levels[level] && now_swing[level] >= levels[level])
+      if (counting_on[level] && last[level] < levels[level] && now_swing[level] >= levels[level]) begin
         crossings[level]++;
+        pending[level] = 1'b1;
+      end
       last[level] = now_swing[level];
     end
   end
 
   for (genvar level = 0; level < LEVELS; level++) begin : rearm
+    // A WAKE counts only after a counted crossing. With the hysteresis near the lowered
+    // level, COMP can stay high through the re-enable below, and the WAKE that follows
+    // has no crossing of its own.
     always @(posedge count_wake[level]) begin
-      if ($realtime > 2.0e6) wakes[level]++;
+      if ($realtime > 2.0e6 && pending[level]) begin
+        wakes[level]++;
+        pending[level] = 1'b0;
+      end
       #2000 count_en[level] = 1'b0;
       #2000 count_en[level] = 1'b1;
     end
