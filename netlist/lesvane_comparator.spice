@@ -116,9 +116,6 @@ XMPI COMP drive VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.5
 * two VBN units, holds sleep low against the PMOS, which it must overcome at enable while
 * the stack is still held low. The keeper's gate then sits at VDD, so that it neither
 * moves a threshold nor couples a decision into a bias line; VBN carries gates only.
-XMWN holds it low against up to 50 nA, and the
-* keeper's gate sits at VDD, so that it neither moves a threshold nor couples a decision
-* into a bias line.
 XMWN sleep VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWP1 sleep_1 gate_stack VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMWP2 sleep_2 gate_stack sleep_1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
