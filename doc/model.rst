@@ -303,6 +303,15 @@ by 1% (``tb/baseband_probe.sv`` on the tt parameters with f_hp halved).
 Failures met
 ------------
 
+- **More WAKEs than crossings.** With the comparator that keeps its threshold flat,
+  ``false_wake`` at ff_085C_1v98 stopped with "impossible counts": at the highest
+  lowered level (5.17 mV) the noise record counted 65 crossings and 67 WAKEs. The
+  comparator's 4.4 mV of hysteresis is near the lowered levels, so COMP could stay
+  high through the short disable that re-arms the counting chain, and the WAKE that
+  followed had no crossing of its own. ``tb/noise_record.sv`` now counts a WAKE only
+  after a counted crossing, once. The rerun read a survival share of 0.94 and
+  1.2e-19 false WAKEs a day at the 3-sigma-low threshold (``signoff sim
+  signoff/lesvane.toml false_wake --corner ff_085C_1v98 --samples 0``, model).
 - **Comparator thresholds from a DC sweep.** signoff runs ngspice with
   ``ngbehavior=hsa``, and under it the sweep of the latched comparator needed
   gmin stepping at every point and had not finished after 10 minutes. The
