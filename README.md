@@ -116,7 +116,7 @@ prints `signoff/pending`. The configurations are:
 |---|---|---|
 | `signoff/lesvane.toml` | models | every row of the specification and the project's rows, on the whole chain with the detector core extracted |
 | `signoff/lesvane_detector.toml` | analog | the drawn detector core alone: DRC, LVS, extraction, its response at -56 dBm and the match's tuning |
-| `signoff/lesvane_crossed.toml` | models | start-up at the crossed corner ss, 85 C, 1.62 V |
+| `signoff/lesvane_crossed.toml` | models | the crossed corner ss, 85 C, 1.62 V: the -56 dBm wake from a supply ramp and from a bare EN edge, start-up, the comparator on the chain's lines and the model's wake threshold |
 
 `make demo` runs the -56 dBm chain at the typical corner and plots OUT,
 COMP and WAKE to `build/plots/`. `make layout` writes the detector core to
