@@ -2,14 +2,15 @@
 
 * REFERENCE CURRENT
 * The reference is two lvt Vgs at low density less the Vgs of MF, across RB. It falls with
-* temperature about as the input pair's mobility does, which keeps the pair's offset flat.
-* MF runs at a far higher density than the diodes, so the PTAT part of the difference
-* steepens the fall. VBN has no load inside the block.
+* temperature a little faster than the input pair's mobility does, so the pair's offset
+* falls from about 21 mV at -20 C to 19 mV at 85 C, as the detector's responsivity does.
+* MF runs at a far higher density than the diodes, and the PTAT part of the difference sets
+* the slope. VBN has no load inside the block.
 XMB gate_stack VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD1 gate_stack gate_stack stack_mid VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD2 stack_mid stack_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMF ref_drain gate_stack ref_source VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRB ref_source VSS VSS sky130_fd_pr__res_high_po_0p35 l=5000  $ 4.7 Mohm, about 60 nA at tt
+XMD1 gate_stack gate_stack stack_mid VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD2 stack_mid stack_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMF ref_drain gate_stack ref_source VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB ref_source VSS VSS sky130_fd_pr__res_high_po_0p35 l=3200  $ 3.0 Mohm
 XMPD ref_drain ref_drain VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPM tail_gate ref_drain VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMND tail_gate tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -96,9 +97,9 @@ XMCN second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 p
 * A sink of about 3 nA pulls on first_p while COMP is high and on first_n while it is
 * low, which moves the preamplifier's balance by half the window each way. The window is
 * then set by a current ratio and the pair's gm, not by a latch's unit mismatch.
-XMHP hyst_p tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHP hyst_p tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSWP first_p COMP hyst_p VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMHN hyst_n tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHN hyst_n tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSWN first_n drive hyst_n VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT STAGE

@@ -9,17 +9,18 @@ ratio sets the threshold, a second gain stage and an output stage. The hysteresi
 small switched current on the preamplifier's outputs.
 
 - The reference is a Vgs over a poly resistor. MB (a narrow VBP unit) feeds two lvt diodes
-  at low density, and the follower MF puts their two Vgs less its own across RB
-  (``res_high_po_0p35``, l=5000, about 4.7 Mohm). The current is about 60 nA at tt and
-  falls by about 40% from -20 C to 85 C, about as the input pair's mobility falls. MF runs
-  at a far higher density than the diodes, and the PTAT part of that difference steepens
-  the fall. The reference is not a loop, so it needs no start-up.
+  at low density (W=8 L=0.5), and the follower MF (W=0.42 L=8) puts their two Vgs less its
+  own across RB (``res_high_po_0p35``, l=3200, about 3.0 Mohm). The current falls with
+  temperature a little faster than the input pair's mobility does, so the rising threshold
+  falls from about 20.6 mV at -20 C to about 19 mV at 85 C. MF runs at a far higher density
+  than the diodes, and the PTAT part of that difference sets how steep the fall is. The
+  reference is not a loop, so it needs no start-up.
 - The preamplifier tail is four units of the reference (about 240 nA at tt). The input
   pair is ``nfet_01v8_lvt``, four units on INP (VREF) against five on INN (OUT). Each unit
   is four W=0.42 L=8 devices in series, so the pair works in moderate to strong inversion,
   where the offset of the 5/4 ratio follows the square root of current over mobility and
   not UT. At a fixed current the ratio offset rises with temperature, and the falling
-  reference cancels that to within 0.9 mV over the five corners.
+  reference more than cancels that (see the wake margin at 85 C below).
 - Each preamplifier side has two ``pfet_01v8`` W=0.5 L=20 diodes and one device of the
   same size with its gate on the other side. The preamplifier gain is then about four, so
   that the second stage's offset counts for little. The loads do not latch.
@@ -28,10 +29,11 @@ small switched current on the preamplifier's outputs.
 - The output stage compares a copy of one second-stage diode unit (XMO) with two
   reference units (XMR, about 120 nA), so that drive switches where the second stage
   balances. A CMOS inverter drives COMP.
-- The hysteresis comes from two sinks of about 3 nA, copies of the reference. One pulls on
-  first_p while COMP is high and the other on first_n while COMP is low, so the
-  preamplifier's balance moves by half the window each way. The window is about 4.3 mV at
-  tt and is set by a current ratio and the pair's gm, not by a latch's unit mismatch.
+- The hysteresis comes from two sinks of a few nA (W=0.5 L=9), copies of the reference.
+  One pulls on first_p while COMP is high and the other on first_n while COMP is low, so
+  the preamplifier's balance moves by half the window each way. The window is about 4.8 mV
+  at tt and is set by a current ratio and the pair's gm, not by a latch's unit mismatch.
+  It shrinks with the reference at 85 C, to 3.4 mV at ss_085C_1v62.
 - In power-down (VBP at VDD, VBN at VSS) the diode stack falls to VSS. A ratioed inverter
   on it (XMWN against four long PMOS) then takes sleep high, and the keeper XMK holds drive
   high, so COMP is low. While the bias runs, sleep is low and the keeper's gate sits at
@@ -91,26 +93,29 @@ line. Delay is from the moment OUT passes a threshold to COMP crossing VDD/2, fo
 Corner         Rising  Falling Hyst.   Rest      Tripped   Delay   Delay   INN
                mV      mV      mV      nA        nA        rise us fall us fF
 ============== ======= ======= ======= ========= ========= ======= ======= =========
-tt_025C_1v80   20.23   15.88   4.35    775       893       1.93    1.50    189
-ss_n20C_1v62   19.75   15.77   3.98    892       1027      1.79    1.33    206
-ff_085C_1v98   20.57   16.17   4.40    662       753       2.35    1.89    182
-ss_085C_1v62   20.41   17.12   3.29    536       617       2.72    2.07    186
-ff_n20C_1v98   19.82   14.28   5.54    992       1147      1.48    1.19    193
+tt_025C_1v80   20.29   15.52   4.77    761       877       1.96    1.55    189
+ss_n20C_1v62   20.55   16.13   4.42    975       1123      1.72    1.28    209
+ff_085C_1v98   19.25   14.75   4.50    537       605       2.82    2.33    181
+ss_085C_1v62   19.24   15.87   3.38    445       509       3.07    2.41    184
+ff_n20C_1v98   20.59   14.29   6.29    1058      1222      1.44    1.16    193
 ============== ======= ======= ======= ========= ========= ======= ======= =========
 
-The rising threshold stays within 19.7 and 20.6 mV over the five corners, against 16.9 to
-23.8 mV for the earlier weak-inversion pair. Mismatch, 30 samples at tt_025C_1v80
+The rising threshold falls from 20.6 mV at -20 C to 19.2 mV at 85 C, on purpose (see the
+wake margin at 85 C). The earlier weak-inversion pair gave 16.9 to 23.8 mV, rising with
+temperature. The runs of the present netlist were made from a scratch configuration that is
+``bench/block/blocks.toml`` with the two crossed corners added, so its runs at the three
+other corners are those of the command above. Mismatch, 30 samples at tt_025C_1v80
 (``signoff sim bench/block/blocks.toml comparator_threshold --corner tt_025C_1v80
 --samples 30``):
 
 ================== ========= ========= ========= =========
 Figure             Mean      Sigma     Min       Max
 ================== ========= ========= ========= =========
-rising threshold   20.23 mV  1.68 mV   17.42 mV  24.19 mV
-falling threshold  15.90 mV  1.71 mV   12.83 mV  19.98 mV
-hysteresis         4.33 mV   0.18 mV   4.00 mV   4.74 mV
-current at rest    775 nA    27 nA     715 nA    835 nA
-current, tripped   894 nA    32 nA     823 nA    964 nA
+rising threshold   20.28 mV  1.69 mV   17.46 mV  24.17 mV
+falling threshold  15.53 mV  1.72 mV   12.43 mV  19.59 mV
+hysteresis         4.75 mV   0.21 mV   4.37 mV   5.21 mV
+current at rest    760 nA    28 nA     700 nA    821 nA
+current, tripped   876 nA    32 nA     805 nA    947 nA
 ================== ========= ========= ========= =========
 
 Power-down (``comparator_powerup``, VBN at VSS and VBP at VDD from the stub, then the stub
@@ -119,10 +124,10 @@ currents ramp up over 5 us):
 ============== ============= ================== ==================
 Corner         Current nA    COMP, power-down   COMP, bias ramp
 ============== ============= ================== ==================
-tt_025C_1v80   0.008         2.6 nV             0.14 mV
-ss_n20C_1v62   0.005         0.8 nV             0.14 mV
-ff_085C_1v98   0.16          9.8 nV             0.09 mV
-ss_085C_1v62   0.087         4.5 nV             0.13 mV
+tt_025C_1v80   0.007         2.6 nV             0.15 mV
+ss_n20C_1v62   0.004         0.8 nV             0.15 mV
+ff_085C_1v98   0.12          9.8 nV             0.02 mV
+ss_085C_1v62   0.080         4.5 nV             0.14 mV
 ff_n20C_1v98   0.008         5.2 nV             0.14 mV
 ============== ============= ================== ==================
 
@@ -143,15 +148,19 @@ schematic:
 ============== ================== ========== ===============
 Corner         extra_transitions  kick_mv    CPU, s
 ============== ================== ========== ===============
-tt_025C_1v80   0                  0.34       28
-ss_n20C_1v62   0                  0.27       29
-ff_085C_1v98   0                  0.36       30
-ss_085C_1v62   0                  0.28       28
-ff_n20C_1v98   0                  0.40       29
+tt_025C_1v80   0                  0.30       31
+ss_n20C_1v62   0                  0.28       33
+ff_085C_1v98   0                  0.28       27
+ss_085C_1v62   0                  0.23       24
+ff_n20C_1v98   0                  0.43       30
 ============== ================== ========== ===============
 
 The CPU column is ngspice's ``rusage time`` of one run on a loaded machine. The crossed
-corners are from the scratch configuration.
+corners are from the scratch configuration. ``bench/comparator_lines.spice`` as committed
+stops at every corner, because its XOTA line lacks the OTA's VBN_DET and EN ports. The
+figures above are from a scratch copy of the deck with those two ports added (VBN_DET and
+EN, the nodes that the bias block and the enable source already drive), run through a
+scratch configuration that adds the deck to ``signoff/lesvane.toml``.
 
 The same deck with the earlier netlist at ff_085C_1v98 printed 4 extra transitions and a
 kick of 31 mV, so the deck sees the fault it was written for.
@@ -166,26 +175,64 @@ wake_delay_us of 25.0. OUT had moved 22.1 mV from rest when WAKE rose, about 1.5
 the rising trip, and COMP rose once, 15.8 us after burst start, with no other transition.
 The run cost 14.8 core-minutes.
 
-The same command with ``--at pdbm=-56.8`` on the present netlist gave a wake_delay_us of
-22.0, with OUT 24.3 mV from rest when WAKE rose, about 3.7 mV past the trip, and one COMP
+The same command with ``--at pdbm=-56.8`` on the netlist before the tilt (commit e29d4dc)
+gave a wake_delay_us of 22.0, with OUT 24.3 mV from rest when WAKE rose, about 3.7 mV past
+the trip, and one COMP
 rise 12.4 us after burst start (12.5 core-minutes). That run also shows a COMP pulse of
 0.5 us at 5.6 us, while the supply and the bias come up together (see the open items).
 The qualifier holds its counter clear until OTA_RST falls, so the pulse does not reach
 WAKE.
 
+Wake margin at 85 C
+-------------------
+
+We want the model's wake threshold at or below -58.0 dBm at every corner, 2 dB of input
+margin at -56 dBm. The detector's responsivity falls as 1/T, so a comparator threshold that
+falls with temperature keeps the hot margin. The threshold must stay at 20 mV at tt and
+within 18 to 22 mV at every corner, because the false-wake rate rests on it, and the width
+ratio still sets it. The model's threshold also carries the comparator's delay, because
+its threshold ramp moves at 0.5 mV/us.
+
+Model figures, from schematic block runs at the corner, mismatch-free die, by ``signoff sim
+signoff/lesvane.toml wake_threshold --corner CORNER --samples 0`` and, for ss_085C_1v62,
+``signoff sim signoff/lesvane_crossed.toml wake_threshold --corner ss_085C_1v62 --samples
+0``:
+
+============== ============ ============ ============ ============
+Corner         Before       Before       Tilt         Tilt
+               dBm          chain mV     dBm          chain mV
+============== ============ ============ ============ ============
+tt_025C_1v80   -58.53       21.59        -58.51       21.67
+ss_n20C_1v62   -59.08       21.13        -58.92       21.91
+ff_085C_1v98   -57.74       22.13        -57.97       21.02
+ss_085C_1v62   -57.53       22.18        -57.72       21.19
+============== ============ ============ ============ ============
+
+The first attempt tilts the reference. The diodes were widened from W=4 to W=8, MF
+lengthened from L=2 to L=8 and RB shortened from l=5000 to l=3200, which lowers the voltage
+across RB and steepens its fall with temperature. The hysteresis sinks went from L=10 to
+L=9, because the window shrinks with the reference at 85 C and fell to 3.0 mV at
+ss_085C_1v62 without it. The comparator figures are those of the results above: the rising
+threshold is 20.29 mV at tt, 20.55 and 20.59 mV at -20 C and 19.24 and 19.25 mV at 85 C,
+the hysteresis at least 3.38 mV at every corner and 4.37 mV on the worst of 30 samples, the
+sigma 1.69 mV against 1.68 mV before, 761 nA at rest at tt, no chatter and at most 0.43 mV
+of kick. The hot corners gain 0.2 dB but stay short of -58.0 dBm, because the lower
+current at 85 C slows the decision (3.07 us at ss_085C_1v62 against 2.72 us before), and
+its ramp error gives back part of the tilt.
+
 Headroom
 --------
 
 At ss_n20C_1v62 with OUT 17 mV below VREF (COMP low), every device that works saturated
-keeps VDS at least 57 mV above its VDsat: the second stage tail MU by 57 mV, the
-preamplifier tail MT by 61 mV, MF by 90 mV, the top input devices by 180 mV and the rest by
-more. With OUT 25 mV below VREF (COMP high) MT keeps 58 mV and MU 59 mV. In the switched
-second stage the cross-coupled unit on the low side keeps 34 mV, which does not matter once
-the stage has switched. The lower three devices of each input stack work in the linear
-region by design. These figures are from a scratch operating-point deck on the bias
-block's lines (``ngspice`` with signoff's ``run.sp`` header for the corner), not from a
-signoff bench, on the netlist of commit 87e5a03, whose other devices are those of the
-present one.
+keeps VDS at least 55 mV above its VDsat: the preamplifier tail MT by 55 mV, the second
+stage tail MU by 60 mV, MF by 150 mV, the top input devices by 175 mV and the rest by more.
+With OUT 25 mV below VREF (COMP high) MT keeps 52 mV and MU 62 mV. The tilted reference
+runs about 9% more current at this corner than the earlier one, which costs MT 6 mV. In the
+switched second stage the cross-coupled unit on the low side has little VDS, which does
+not matter once the stage has switched. The lower three devices of each input stack work
+in the linear region by design. These figures are from a scratch operating-point deck on
+the bias block's lines, run through ``signoff sim`` at the corner with OUT held at
+VREF - 17 mV and VREF - 25 mV, not from a committed bench.
 
 The preamplifier gain is 4.2 at tt_025C_1v80, from a DC sweep of the same kind.
 
@@ -226,15 +273,19 @@ Design failures
   ff_085C_1v98, which moved the output stage's switching point and the rising threshold to
   25 mV there. The keeper now has its gate at VDD while the bias runs.
 
+- A deeper tilt (diodes W=16, MF L=8, RB l=2800) left the hysteresis at 2.75 mV at
+  ss_085C_1v62, and its threshold measurement failed at ff_085C_1v98
+  (``comparator_threshold``). It was not kept.
+
 Open items
 ----------
 
-- The rising threshold's sigma is 1.68 mV against the comparator's share of 1.6 mV. With
+- The rising threshold's sigma is 1.69 mV against the comparator's share of 1.6 mV. With
   the OTA's 1.2 mV it combines to about 2.1 mV, under the specification's 2.5 mV but over
   the 2.0 mV budget. By hand, from the kit's Vth mismatch coefficients, about 1.0 mV
   of it is the input pair and about 1.1 mV the preamplifier loads. Longer loads lower it
   at the cost of delay.
-- The delay for a 5 mV step is 1.9 us at tt, 2.35 us at ff_085C_1v98 and 2.7 us at
+- The delay for a 5 mV step is 1.96 us at tt, 2.82 us at ff_085C_1v98 and 3.07 us at
   ss_085C_1v62 against about 1.5 us. About two thirds of it at tt is the preamplifier's
   recovery from its rest point, 20 mV from the trip. The chain's OUT approaches the trip
   at about 0.75 mV/us rather than in a step.
@@ -247,6 +298,8 @@ Open items
   counter clear while OTA_RST is high. A hold gated from the preamplifier tail's mirror
   removed the pulse at ff_085C_1v98 only while it was too weak to release drive at that
   corner, so it was not kept.
-- Not run: noise, the threshold and false-wake model with the new block
-  (``model/characterise.py``), and the chain testbenches other than the two wakes at
+- ``bench/comparator_lines.spice`` needs the OTA's VBN_DET and EN ports on its XOTA line
+  before ``signoff run`` can judge the chatter and kick rows again.
+- Not run: noise, the mismatch threshold and the false-wake model with the new block
+  (``model/characterise.py``, other than ``wake_threshold`` above), and the chain testbenches other than the two wakes at
   ff_085C_1v98 above.
