@@ -198,15 +198,19 @@ signoff/lesvane.toml wake_threshold --corner CORNER --samples 0`` and, for ss_08
 ``signoff sim signoff/lesvane_crossed.toml wake_threshold --corner ss_085C_1v62 --samples
 0``:
 
-============== ============ ============ ============ ============
-Corner         Before       Before       Tilt         Tilt
-               dBm          chain mV     dBm          chain mV
-============== ============ ============ ============ ============
-tt_025C_1v80   -58.53       21.59        -58.51       21.67
-ss_n20C_1v62   -59.08       21.13        -58.92       21.91
-ff_085C_1v98   -57.74       22.13        -57.97       21.02
-ss_085C_1v62   -57.53       22.18        -57.72       21.19
-============== ============ ============ ============ ============
+============== ========= ========= ========= ========= ========= =========
+Corner         Before    Tilt      Fast      Moderate  Tilt      Fast
+               dBm       dBm       dBm       dBm       chain mV  chain mV
+============== ========= ========= ========= ========= ========= =========
+tt_025C_1v80   -58.53    -58.51    -58.58    -58.50    21.67     21.27
+ss_n20C_1v62   -59.08    -58.92    -59.00    -58.92    21.91     21.57
+ff_085C_1v98   -57.74    -57.97    -58.08    -57.93    21.02     20.48
+ss_085C_1v62   -57.53    -57.72    -57.85    -57.72    21.19     20.67
+============== ========= ========= ========= ========= ========= =========
+
+The chain thresholds before the tilt were 21.59, 21.13, 22.13 and 22.18 mV in the same
+order. Fast and Moderate are the two versions of the second attempt below, which was not
+kept.
 
 The first attempt tilts the reference. The diodes were widened from W=4 to W=8, MF
 lengthened from L=2 to L=8 and RB shortened from l=5000 to l=3200, which lowers the voltage
@@ -220,21 +224,52 @@ of kick. The hot corners gain 0.2 dB but stay short of -58.0 dBm, because the lo
 current at 85 C slows the decision (3.07 us at ss_085C_1v62 against 2.72 us before), and
 its ramp error gives back part of the tilt.
 
+The second attempt shortened the decision on top of the tilt. Most of the delay is the
+preamplifier's outputs recovering from their rest point, 20 mV from the trip, across the
+gates of the loads and of the second stage pair. Every version that was faster also raised
+the rising threshold's sigma, so the netlist keeps the tilt alone.
+
+- Fast: the second stage pair went from W=4 L=2 to W=4 L=1 units (four a side, half the
+  gate area on first_p and first_n), the second stage loads and XMO from L=4 to L=2, the
+  output stage to four units a side and the hysteresis sinks to L=8. The delay for a 5 mV
+  step fell to 1.47 us at tt, 2.09 us at ff_085C_1v98 and 2.32 us at ss_085C_1v62, and
+  ff_085C_1v98 met -58.0 dBm. The sigma rose to 1.85 mV, and the shorter second stage
+  loads are the cause: the same netlist with the pair back at L=2 read 1.82 mV, and with
+  the loads and XMO back at L=4 1.70 mV. The current while tripped reached 996 nA at tt
+  and 1075 nA on the worst sample. The kick on the chain's lines rose to 0.74 mV at
+  ff_n20C_1v98, against 0.43 mV with the tilt alone. The other figures held (hysteresis
+  at least 3.45 mV, MU 103 mV above VDsat at ss_n20C_1v62).
+- Moderate: the pair change and the hysteresis sinks at L=8 alone, with the loads and the
+  output stage as in the tilt. The delay fell to 2.64 us at ss_085C_1v62, but the model's
+  chain threshold there did not move (21.23 mV against 21.19 mV), which points at the
+  wider hysteresis raising the rising trip by as much as the shorter delay gained. Its
+  sigma was 1.72 mV.
+
+The sigmas of Fast and Moderate are from ``signoff sim bench/block/blocks.toml
+comparator_threshold --corner tt_025C_1v80 --samples 30`` with each netlist in place. The
+two sigmas that locate the cause, and the delays (``comparator_delay``), are from the same
+decks through scratch configurations that add the crossed corners or point at copies of
+the netlist under test. With the tilt alone, ss_085C_1v62 keeps 0.28 dB to go. With the
+threshold there at 19.2 mV, the tilt has about 1 mV left inside the band, but ff_085C_1v98
+reads 0.55 mV lower in ``comparator_threshold`` (18.70 mV) and would leave the band first.
+A deeper tilt tried at the block level (MF L=12, RB l=2900) moved ss_085C_1v62 by 0.3 mV,
+about 0.06 dB.
+
 Headroom
 --------
 
-At ss_n20C_1v62 with OUT 17 mV below VREF (COMP low), every device that works saturated
-keeps VDS at least 55 mV above its VDsat: the preamplifier tail MT by 55 mV, the second
-stage tail MU by 60 mV, MF by 150 mV, the top input devices by 175 mV and the rest by more.
-With OUT 25 mV below VREF (COMP high) MT keeps 52 mV and MU 62 mV. The tilted reference
-runs about 9% more current at this corner than the earlier one, which costs MT 6 mV. In the
-switched second stage the cross-coupled unit on the low side has little VDS, which does
-not matter once the stage has switched. The lower three devices of each input stack work
-in the linear region by design. These figures are from a scratch operating-point deck on
-the bias block's lines, run through ``signoff sim`` at the corner with OUT held at
-VREF - 17 mV and VREF - 25 mV, not from a committed bench.
+At ss_n20C_1v62 with OUT 17 mV below VREF (COMP low), the saturated devices that were
+checked keep VDS at least 55 mV above their VDsat: the preamplifier tail MT by 55 mV, the
+second stage tail MU by 60 mV, MF by 150 mV, the top input devices by 175 mV and the
+second stage pair by more. With OUT 25 mV below VREF (COMP high) MT keeps 52 mV and MU
+62 mV. The tilted reference runs about 9% more current at this corner than the earlier
+one, which costs MT 6 mV. The lower three devices of each input stack work in the linear
+region by design. These figures are from a scratch operating-point deck on the bias
+block's lines, run through ``signoff sim`` at the corner with OUT held at VREF - 17 mV and
+VREF - 25 mV, not from a committed bench.
 
-The preamplifier gain is 4.2 at tt_025C_1v80, from a DC sweep of the same kind.
+The preamplifier gain was 4.2 at tt_025C_1v80 on the netlist before the tilt, from a DC
+sweep of the same kind. It was not measured again.
 
 Design failures
 ---------------
@@ -276,6 +311,12 @@ Design failures
 - A deeper tilt (diodes W=16, MF L=8, RB l=2800) left the hysteresis at 2.75 mV at
   ss_085C_1v62, and its threshold measurement failed at ff_085C_1v98
   (``comparator_threshold``). It was not kept.
+- A second stage pair of two W=4 L=2 units a side, half the earlier gate area, left MU
+  only 34 mV above its VDsat at ss_n20C_1v62, because the pair's Vgs rose. Four W=4 L=1
+  units give the same area at twice the W/L and leave MU about 100 mV.
+- A second stage tail of eight units in place of six, with the output stage left at two
+  units against two, lowered the rising threshold by 2.3 mV at tt, because XMO then
+  outweighed XMR before the second stage balanced.
 
 Open items
 ----------
@@ -289,7 +330,10 @@ Open items
   ss_085C_1v62 against about 1.5 us. About two thirds of it at tt is the preamplifier's
   recovery from its rest point, 20 mV from the trip. The chain's OUT approaches the trip
   at about 0.75 mV/us rather than in a step.
-- Hysteresis at ss_085C_1v62 is 3.29 mV, the least of the corners.
+- Hysteresis at ss_085C_1v62 is the least of the corners, and it falls with the tilt.
+- The model's wake threshold is -57.97 dBm at ff_085C_1v98 and -57.72 dBm at
+  ss_085C_1v62, short of -58.0 dBm. A faster decision needs less capacitance on the
+  preamplifier's outputs without more offset (see the wake margin at 85 C).
 - In the chain, with EN rising with the supply, COMP pulses high for 0.5 us during the
   ramp (see the chain wake above). A 30 us run of the chain deck at ff_085C_1v98 from a
   scratch configuration shows VREF - OUT at 26 mV when COMP rises and up to 45 mV between
@@ -301,5 +345,5 @@ Open items
 - ``bench/comparator_lines.spice`` needs the OTA's VBN_DET and EN ports on its XOTA line
   before ``signoff run`` can judge the chatter and kick rows again.
 - Not run: noise, the mismatch threshold and the false-wake model with the new block
-  (``model/characterise.py``, other than ``wake_threshold`` above), and the chain testbenches other than the two wakes at
-  ff_085C_1v98 above.
+  (``model/characterise.py``, other than ``wake_threshold`` above), and every chain
+  testbench with the present netlist (the two wakes above ran on earlier ones).
