@@ -34,14 +34,16 @@ small switched current on the preamplifier's outputs.
   the preamplifier's balance moves by half the window each way. The window is about 4.8 mV
   at tt and is set by a current ratio and the pair's gm, not by a latch's unit mismatch.
   It shrinks with the reference at 85 C, to 3.4 mV at ss_085C_1v62.
-- In power-down (VBP at VDD, VBN at VSS) the diode stack falls to VSS. A ratioed inverter
-  on it (XMWN against four long PMOS) then takes sleep high, and the keeper XMK holds drive
-  high, so COMP is low. While the bias runs, sleep is low and the keeper's gate sits at
-  VDD. The inverter draws about 2 nA at tt and about 50 nA at ff_085C_1v98 while the bias
-  runs, and nothing in power-down.
+- In power-down (VBP at VDD, VBN at VSS) a ratioed inverter on VBN (XMWN, W=2 L=4,
+  against four long PMOS on the diode stack) takes sleep high. MSD then pulls the diode
+  stack to VSS, so the reference stops at once, and the keeper XMK holds drive high, so
+  COMP is low. While the bias runs, sleep is low and the keeper's gate sits at VDD. XMWN
+  is two VBN units wide because at enable it must pull sleep low against the PMOS while
+  MSD still holds the stack low.
 
-The comparator draws nothing from VBN, and VBP drives only the gate of MB. Its decisions
-move only local nodes, so they do not reach the shared lines.
+The comparator draws nothing from VBN, whose only load here is XMWN's gate, and VBP drives
+only the gate of MB. Its decisions move only local nodes, so they do not reach the shared
+lines.
 
 Sizes
 -----
@@ -156,11 +158,15 @@ ff_n20C_1v98   0                  0.43       30
 ============== ================== ========== ===============
 
 The CPU column is ngspice's ``rusage time`` of one run on a loaded machine. The crossed
-corners are from the scratch configuration. ``bench/comparator_lines.spice`` as committed
-stops at every corner, because its XOTA line lacks the OTA's VBN_DET and EN ports. The
-figures above are from a scratch copy of the deck with those two ports added (VBN_DET and
-EN, the nodes that the bias block and the enable source already drive), run through a
-scratch configuration that adds the deck to ``signoff/lesvane.toml``.
+corners are from a scratch configuration. The deck also prints ``threshold_mv`` and
+``hysteresis_mv`` (VREF - OUT at the first rise, and that less VREF - OUT at the last
+fall), which the rows ``comparator_threshold`` (18 to 22 mV) and
+``comparator_hysteresis`` (at least 3 mV) hold at the three corners and, in
+``signoff/lesvane_crossed.toml``, at ss_085C_1v62. With the netlist as it now stands the
+deck read 20.23 / 20.49 / 19.15 / 19.19 mV and 4.89 / 4.51 / 4.43 / 3.40 mV at tt,
+ss_n20C_1v62, ff_085C_1v98 and ss_085C_1v62, with no extra transition and a kick of at
+most 0.30 mV. Its measurement is tested on synthetic waveforms in
+``tests/test_comparator_lines.py``.
 
 The same deck with the earlier netlist at ff_085C_1v98 printed 4 extra transitions and a
 kick of 31 mV, so the deck sees the fault it was written for.
@@ -274,6 +280,18 @@ sweep of the same kind. It was not measured again.
 Design failures
 ---------------
 
+- With the power-down hold on the diode stack, the comparator drew 124 nA 20 to 50 us
+  after EN fell and 52 nA 30 us later at tt (``signoff sim bench/block/blocks.toml
+  comparator_powerdown --corner tt_025C_1v80 --samples 0``, the bias block's own lines),
+  and the whole macro 78 nA in the ``current`` testbench's power-down window. The stack
+  only decays through its own lvt diodes, so the reference kept running on a falling
+  current for tens of microseconds. The hold now senses VBN, and MSD pulls the stack
+  down: 5.5 nA at tt and 5.7 nA at ff_085C_1v98 in the same window, 1.7 and 1.9 nA
+  later. At ss_n20C_1v62 it reads 56 nA in the first window and 2.5 nA later. With
+  XMWN at W=0.42 L=4 the block did not start at tt or ff (``comparator_powerup``: 208
+  and 216 nA at rest, the reference held off), because XMWN could not pull sleep low
+  against the PMOS while MSD held the stack; at W=2 L=4 it starts at every corner
+  (761 / 975 / 537 nA at rest at tt / ss / ff).
 - A single pair with a diode and cross-coupled PMOS load took 8.5 us for a 5 mV step at
   tt. The fix was a preamplifier ahead of the decision stage.
 - The first power-down pull-down was an NMOS gated by VBP. At ff VBP sits near 1 V, so it
@@ -342,8 +360,6 @@ Open items
   counter clear while OTA_RST is high. A hold gated from the preamplifier tail's mirror
   removed the pulse at ff_085C_1v98 only while it was too weak to release drive at that
   corner, so it was not kept.
-- ``bench/comparator_lines.spice`` needs the OTA's VBN_DET and EN ports on its XOTA line
-  before ``signoff run`` can judge the chatter and kick rows again.
 - Not run: noise, the mismatch threshold and the false-wake model with the new block
   (``model/characterise.py``, other than ``wake_threshold`` above), and every chain
   testbench with the present netlist (the two wakes above ran on earlier ones).
