@@ -423,8 +423,21 @@ detector's tails at 250 nA)
 1. comparator threshold flat (19.8 to        -58.53    -59.08    -57.74    -57.53
 20.6 mV), OTA high-pass corner 0.69 to
 1.06 kHz, holds at the EN edge
-@ATTEMPTS@
+2. the comparator's reference tilted, so    -58.51    -58.92    -57.97    -57.72
+its threshold falls from 20.6 to 19.2 mV
+between -20 and 85 C (kept)
+3. a faster comparator decision on top of    -58.58    -59.00    -58.08    -57.85
+2 (2.1 and 2.3 us at ff and ss 85 C
+against 2.8 and 3.1 us), not kept because
+the comparator's offset sigma rose from
+1.69 to 1.85 mV
 ============================================ ========= ========= ========= ============
+
+The kept netlist leaves ff_085C_1v98 0.03 dB and ss_085C_1v62 0.28 dB short of
+-58.0 dBm, with 1.96 and 1.72 dB of input margin at -56 dBm. Tilting further is
+blocked by the 18 mV floor at ff_085C_1v98, and the faster decision costs offset
+through shorter loads on the preamplifier (``doc/blocks/comparator.rst``, Wake
+margin at 85 C). The row stays in ``signoff/pending`` with these figures.
 
 The front end is within 7% of the swing that inductors of Q = 30 allow, and the
 OTA's gain and the comparator's 20 mV are the specification's, so what is left
