@@ -303,6 +303,19 @@ by 1% (``tb/baseband_probe.sv`` on the tt parameters with f_hp halved).
 Failures met
 ------------
 
+- **A planted comparator the block runs could not read.** The comparator fault was
+  first a slip that drew the five-unit side with four units (4/4). Its rising
+  threshold fell to about 3 mV at tt and its falling threshold below zero at ss and
+  ff, where the comparator ramp of ``model/block_runs.spice`` (0 to 36 mV and back to
+  0) never crossed it, so ``false_wake`` printed no figure and signoff counted no
+  catch (fresh-clone ``.ci/run`` of cd03999). A ramp from 15 mV below VREF was tried:
+  at ss_n20C_1v62 the operating point of the healthy chain then failed to converge and
+  its threshold was lost too, so the ramp stays as it was. The fault is now two INP
+  units drawn as stacks of three devices, a chain threshold of about 9 mV, which
+  ``false_wake`` reads as 1.4e7, 7.3e5 and 1.0e8 false WAKEs a day at tt, ss and ff
+  (``signoff sim signoff/lesvane.toml false_wake --corner C --samples 0`` on a patched
+  copy, model). A comparator whose falling threshold lies below zero is still outside
+  what the block runs can characterise.
 - **More WAKEs than crossings.** With the comparator that keeps its threshold flat,
   ``false_wake`` at ff_085C_1v98 stopped with "impossible counts": at the highest
   lowered level (5.17 mV) the noise record counted 65 crossings and 67 WAKEs. The
