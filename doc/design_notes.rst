@@ -31,63 +31,63 @@ Measured device figures
 CPU time of the benches
 -----------------------
 
-The whole ``.ci/run`` of a fresh clone of commit fa4efa3 took 79 minutes
-(4747 s) on 8 cores, 71 minutes of them in the chain's own rows and 7 in its
-four planted faults. Two more simulations ran beside it for most of its length,
-so ten processes shared the eight cores. The table sums ngspice's own analysis
-time (``rusage time`` at the end of each deck) over every run of a bench in
-that run's ``build/signoff/*/spec`` folders, read by a shell loop over the
-logs; for the command benches, which also run Icarus and the flow, it gives the
-wall time of each command. The previous column is the run of 1792f6f, which had
-one or two extra processes beside it, and the first cut's column is from the
-review that measured a whole run of it at about 800 core-minutes.
+The whole ``.ci/run`` of a fresh clone of commit cd03999 took 53.6 minutes
+(3217 s) on 8 cores, with nothing else running on the machine. The three
+configurations run at once (``lesvane`` on every core, the two small ones on
+two each), so up to twelve processes shared the eight cores for its first 25
+minutes. The table sums ngspice's own analysis time (``rusage time`` at the end
+of each deck) over every run of a bench in that run's ``build/signoff/*/spec``
+folders, and gives the longest single run. The fa4efa3 column is the earlier
+whole run on a loaded machine, with two more simulations beside it.
 
-================== ======= ============ ============= ============= ============
-Bench              Runs    First cut    1792f6f       fa4efa3       Longest run
-================== ======= ============ ============= ============= ============
-burst_m70          3       over 60, ff  83.5          132.4         46.2 min
-wake_m56           3       about 60     50.1          76.2          28.5 min
-wake_m50           3       about 45     39.4          60.7          20.7 min
-wake_en            1       -            11.3          16.6          16.6 min
-idle               90      about 360    56.1          101.0         1.5 min
-idle_slow_ramp     3       over 60, ff  20.9          26.3          20.3 min
-current            1       -            17.0          20.8          20.8 min
-offset             30      -            15.2          11.3          0.5 min
-startup            3       about 20     3.2           2.8           1.0 min
-ota_loop, noise,
-ripple             7       -            1.4           1.2           0.7 min
-threshold          30      -            -             22.5          0.9 min
-agreement          1       -            -             8.4           8.4 min
-false_wake         3       -            -             12.1          4.3 min
-qualifier flow,
-bench, reset       3       -            -             3.3           3.3 min
-faults             4       -            about 3       7.2           -
-lesvane_detector   6       -            about 7       7.4           2.7 min
-lesvane_crossed    1       -            1.3           1.9           1.9 min
-total                      about 800    about 310     about 510
-================== ======= ============ ============= ============= ============
+======================== ======= ============= ============= ============
+Bench                    Runs    fa4efa3       cd03999       Longest run
+======================== ======= ============= ============= ============
+burst_m70                3       132.4         60.5          21.5 min
+wake_m56                 3       76.2          38.2          13.0 min
+wake_m50                 3       60.7          31.7          10.8 min
+wake_en                  3       16.6 (1 run)  23.9          8.0 min
+idle                     90      101.0         40.9          0.6 min
+idle_slow_ramp           3       26.3          9.8           6.4 min
+current                  1       20.8          9.4           9.4 min
+offset                   30      11.3          6.9           0.3 min
+startup                  3       2.8           1.5           0.6 min
+ota_loop, noise, ripple  7       1.2           0.8           0.5 min
+comparator_lines         3       -             1.5           0.6 min
+threshold                30      22.5 (wall)   13.1          0.6 min
+agreement                1       8.4 (wall)    13.3          13.3 min
+false_wake               3       12.1 (wall)   3.1           1.1 min
+wake_threshold           3       -             0.5           0.2 min
+crossed, wake_m56        1       -             14.4          14.4 min
+crossed, wake_en         1       -             14.6          14.6 min
+crossed, other four      4       1.9           1.5           0.7 min
+lesvane_detector         6       7.4           4.6           1.7 min
+faults                   4       7.2           17.5          13.1 min
+total                            about 510     about 308
+======================== ======= ============= ============= ============
 
-The same benches cost 25 to 80% more in this run than in the last one, with no
-change to their decks, which is what ten processes on eight cores do to each
-run's own time. The model and the qualifier added about 46 core-minutes (the
-architecture's budget was 65). The run still missed the 60-minute bound by 19
-minutes, for three reasons:
+The run missed the 45-minute aim by nine minutes, for two reasons:
 
-- signoff starts the benches in the order of their rows, and the locked rows
-  come first. The project's own rows (``idle_slow_ramp``, ``noise``,
-  ``wake_en``, ``false_wake``) started after the 90 ``idle`` runs, about 45
-  minutes in, and ``idle_slow_ramp`` at ff and ``current`` then ran to the end
-  of the run alone.
-- The RF benches are still the largest part, and ``burst_m70``, which always
-  watches its whole 35 us window, is the longest single run (46 minutes here,
-  29 alone).
-- Step settings that read the detector within 2% cost more, not less. Run in
-  pairs at tt, xtrtol 20 with reltol 1e-5 and chgtol 1e-12 took 1315 s against
-  1290 s for ``burst_m70`` and 970 s against 736 s for ``wake_en``, about 205 to
-  218 core-minutes for the RF benches against 184, so they were not taken into
-  the testbenches (Time step of the RF testbenches).
+- signoff starts benches in the order of their rows, and the locked rows come
+  first, so ``agreement`` (13 minutes of one core since it reads OUT at the
+  band-pass peak, about 28 us into the burst, at reltol 3e-5) started 25
+  minutes in, behind the RF testbenches and the 90 ``idle`` runs, and ended
+  the spec check alone at 38 minutes.
+- The faults run after the spec check, and ``model_hp_from_fast`` reruns the
+  whole agreement bench, another 13 minutes alone.
 
-The cuts, each checked on its figures before it was kept:
+The new rows added about 80 core-minutes: ``wake_en`` at ss and ff, the crossed
+corner's two RF testbenches, the longer agreement and its fault.
+
+The fa4efa3 run missed its bound for the same first reason and because its
+project rows started after the 90 ``idle`` runs. Step settings that read the
+detector within 2% cost more, not less. Run in pairs at tt, xtrtol 20 with
+reltol 1e-5 and chgtol 1e-12 took 1315 s against 1290 s for ``burst_m70`` and
+970 s against 736 s for ``wake_en``, about 205 to 218 core-minutes for the RF
+benches against 184, so they were not taken into the testbenches (Time step of
+the RF testbenches).
+
+The cuts made earlier, each checked on its figures before it was kept:
 
 - Tail, divider and replica units of the OTA and comparator, and the detector's
   tails, became single instances with ``mult`` and ``m``, which keeps their

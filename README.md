@@ -19,65 +19,96 @@ kit's devices; the qualifier is synthesised to sky130_fd_sc_hd cells.
 ## Results
 
 The figures below come from one whole `.ci/run` of a fresh clone of commit
-fa4efa3 (`make test`, which runs `signoff run` on each configuration in
-`signoff/`). The chain benches simulate the analog blocks from their schematics,
-with junction areas and estimated wire loads, and the detector core from its
-extracted layout (capacitance only); signoff's own table labels these rows
-"schematic". The detector's own rows are on the extracted layout alone. The
-model rows use the real-number model with parameters from block runs that the
-same command makes at the same corner and sample. The run ended SIGNOFF PASS for each of
-`lesvane`, `lesvane_detector` and `lesvane_crossed`; the items that stay open
-are the project's own, in `signoff/pending`. `doc/datasheet.rst` holds the same figures, with min, typical
-and max of every row.
+cd03999 beside a copy of the locked limits (`make test`, which runs `signoff
+run` on each configuration in `signoff/`). The chain testbenches simulate the
+bias, amplifier and comparator from their schematics, with junction areas and
+estimated wire loads, and the detector core from its extracted layout
+(capacitance only); signoff's own table labels these rows "schematic". The
+detector's own rows are on the extracted layout alone. The model rows use the
+real-number model with parameters from block runs that the same command makes
+at the same corner and sample. `doc/datasheet.rst` holds the same figures, with
+min, typical and max of every row.
+
+That run ended SIGNOFF OPEN for `lesvane_crossed`, SIGNOFF PASS for
+`lesvane_detector`, and SIGNOFF FAIL for `lesvane`, whose planted comparator
+fault was not caught: the fault of that commit (the five-unit side drawn with
+four units) put the comparator's falling threshold below zero, where the model's
+block runs cannot read it, so `false_wake` printed no figure. The fault is now a
+slip that the block runs can read (two INP units drawn as three-device stacks,
+a chain threshold of about 9 mV), caught at all three corners with 1.4e7 to
+1.0e8 false WAKEs a day (`signoff sim` on a patched copy, model; `doc/model.rst`).
+Nothing else changed in the checked files after that run. The open rows are in
+`signoff/pending`.
+
+Margins are in dB of input power. Baseband is proportional to input power, so a
+margin is 10 log10 of a baseband ratio.
 
 | Row | Limit | Result at tt / ss / ff | Status |
 |---|---|---|---|
-| wake_m56_typ: WAKE after a -56 dBm burst, tt | at most 30 us | 16.0 us | met |
-| wake_m56_all: the same at every corner (stretch) | at most 30 us | 16.0 / 16.0 / 19.0 us | met |
-| wake_m50: WAKE after a -50 dBm burst | at most 30 us | 12.0 / 11.0 / 12.0 us | met |
+| wake_m56_typ: WAKE after a -56 dBm burst, tt | at most 30 us | 17.0 us | met |
+| wake_m56_all: the same at every corner (stretch) | at most 30 us | 17.0 / 17.0 / 18.0 us | met |
+| wake_m50: WAKE after a -50 dBm burst | at most 30 us | 12.0 / 12.0 / 12.0 us | met |
 | burst_m70: WAKE pulses over a -70 dBm burst | 0 | 0 / 0 / 0 | met |
 | idle: WAKE pulses from power-up with no input, 30 mismatch samples a corner | 0 | 0 in all 90 runs | met |
 | ripple: 50 mV peak of 100 kHz on VDD, no input (stretch) | 0 | 0 | met |
-| threshold_3sigma: wake threshold shift, model fed by each of 30 samples' block figures | mean and 3 sigma within 4 dB | -0.94 to 0.86 dB | met, model |
-| offset_sigma: swing from OUT at rest to the trip, 30 samples | sigma at most 2.5 mV | 1.41 mV | met |
-| listen_current | at most 20 uA | 11.6 uA | met |
-| down_current, CLK running | at most 200 nA | 24.1 nA | met |
-| bias_start: bias within 5% of its started current | at most 100 us | 23.2 / 29.8 / 17.8 us | met |
-| ota_settle: OUT within 2 mV of its DC rest | at most 100 us | 73.0 / 81.0 / 67.0 us | met |
-| ota_phase_margin, lesser of both loops | at least 60 deg | 87.4 / 88.0 / 86.1 deg | met |
-| model_agreement: OUT 6 us into a -56 dBm burst, model against transistors, tt | at most 15% | 8.5% (25.0 against 23.0 mV) | met, model |
+| threshold_3sigma: wake threshold shift, model fed by each of 30 samples' block figures | mean and 3 sigma within 4 dB | -0.96 to 1.10 dB | met, model |
+| offset_sigma: swing from OUT at rest to the trip, 30 samples | sigma at most 2.5 mV | 1.54 mV | met |
+| listen_current | at most 20 uA | 9.78 uA | met |
+| down_current, CLK running | at most 200 nA | 18.7 nA | met |
+| bias_start: bias within 5% of its started current | at most 100 us | 13.8 / 15.2 / 9.2 us | met |
+| ota_settle: OUT within 2 mV of its DC rest | at most 100 us | 64.0 / 70.0 / 59.0 us | met |
+| ota_phase_margin, lesser of both loops | at least 60 deg | 87.4 / 87.5 / 87.3 deg | met |
+| model_agreement: baseband at -56 dBm, model against transistors, tt, the larger error of the band-pass peak and 6 us | at most 15% | 5.5% (peak 39.6 against 41.7 mV, -4.9%; 6 us 23.9 against 22.6 mV, +5.5%) | met, model |
 | qualifier_bench: failed checks around the model | 0 | 0 | met |
 | qualifier_reset: unknown outputs after reset, Icarus | 0 | 0 | met |
 | qualifier_route, derate: stock OpenROAD flow, sky130hd | 0 violations, at least 5% | 0, 5% | met |
 | qualifier setup slack, slow / fast | at least 0 | 797.3 / 799.2 ns | met |
 | qualifier hold slack, slow / fast | at least 0 | 0.695 / 0.208 ns | met |
+| wake_threshold: model's wake threshold of the mismatch-free die (project row) | at most -58.0 dBm | -58.51 / -58.92 / -57.96 dBm (margin 2.51 / 2.92 / 1.96 dB) | missed at ff, model, pending |
+| comparator_threshold: rising threshold on the chain's lines (project row) | 18 to 22 mV | 20.23 / 20.49 / 19.15 mV | met |
+| comparator_hysteresis (project row) | at least 3 mV | 4.89 / 4.51 / 4.43 mV | met |
+| comparator_chatter: extra COMP transitions at a slow crossing (project row) | 0 | 0 / 0 / 0 | met |
+| comparator_kick: move of VREF, VBN or VBP at a decision (project row) | at most 1 mV | 0.30 / 0.29 / 0.29 mV | met |
+| wake_en: WAKE after a -56 dBm burst 150 us after a bare EN edge (project row) | at most 30 us | 17.0 / 17.0 / 18.0 us | met |
+| en_edge_rails: worst excursion beyond the rails at the EN edge (project row) | at most 0.3 V | 5.9 / 5.1 / 6.3 mV | met |
+| detector_current, tt (project row) | at most 3 uA | 2.98 uA | met |
 | idle_slow_ramp: as idle, with a 1 ms supply ramp (project row) | 0 | 0 / 0 / 0 | met |
-| noise: noise at OUT, 0.1 to 100 kHz, from `.noise` (project row) | at most 1.5 mV | 1.18 / 1.01 / 1.41 mV | met, an estimate |
-| wake_en: WAKE after a -56 dBm burst 150 us after a bare EN edge, tt (project row) | at most 30 us | 16.0 us | met |
-| false_wake: false WAKEs a day at the 3-sigma-low threshold, from the model with noise (project row) | at most 1 | 5.0e-35 / 5.2e-34 / 1.8e-35 | met, an estimate |
-| bias_start and ota_settle at ss, 85 C, 1.62 V, from a bare EN edge (project rows) | at most 100 us | 25.7 us and 76.0 us | met |
-| core_m56: VS_SIG - VS_REF at -56 dBm, detector core alone, tt | at least 0.39 mV | 0.421 mV | met, extracted |
-| core_m56_corners: the same at every corner (stretch) | at least 0.39 mV | 0.421 / 0.483 / 0.354 mV | missed at ff, extracted |
+| noise: noise at OUT, 0.1 to 100 kHz, from `.noise` (project row) | at most 1.5 mV | 1.26 / 1.09 / 1.48 mV | met, an estimate |
+| false_wake: false WAKEs a day at the 3-sigma-low threshold, from the model with noise (project row) | at most 1 | 1.3e-28 / 1.1e-43 / 2.4e-16 | met, an estimate |
+| ss, 85 C, 1.62 V: wake_m56_hot and wake_en (project rows) | at most 30 us | 21.0 and 21.0 us | met |
+| ss, 85 C, 1.62 V: bias_start and ota_settle (project rows) | at most 100 us | 15.0 and 66.0 us | met |
+| ss, 85 C, 1.62 V: comparator threshold, hysteresis, chatter (project rows) | 18 to 22 mV, 3 mV, 0 | 19.19 mV, 3.40 mV, 0 | met |
+| ss, 85 C, 1.62 V: wake_threshold (project row) | at most -58.0 dBm | -57.72 dBm (margin 1.72 dB) | missed, model, pending |
+| core_m56: VS_SIG - VS_REF at -56 dBm, detector core alone, tt | at least 0.39 mV | 0.434 mV | met, extracted |
+| core_m56_corners: the same at every corner (stretch) | at least 0.39 mV | 0.434 / 0.504 / 0.361 mV | missed at ff, extracted |
 | detector core DRC and LVS | zero errors, match | zero errors, match | met, 3534 um2 |
 
-Other figures of the same run: the baseband swing at OUT is 35.4 / 38.2 /
-31.7 mV at -56 dBm and 1.27 / 1.66 / 1.07 mV at -70 dBm. The OTA's high-pass
-corner is 974 / 652 / 1478 Hz and its low-pass corner 21.3 / 17.3 / 26.2 kHz.
-The match peaks at 434 MHz at every corner. The threshold spread over 30
-samples has a sigma of 0.30 dB. The four planted faults were each caught:
-`startup_open` by bias_start, `run_end_short` by qualifier_bench,
-`comparator_units_lost` by false_wake (a comparator threshold that no
-transient testbench can see, because ngspice devices are silent in transient),
-and `sense_source_on_ref` by LVS.
+The supply current of each block while listening, from the same run's
+`current` testbench (tt, schematic, the qualifier as synthesised kit cells):
 
-The run took 79 minutes (4747 s) on 8 cores, with two more simulations running
-beside it for most of its length. That is over the 45-minute aim and the
-60-minute bound;
-`doc/design_notes.rst` tables the cost of each bench and what was tried. Since
-the qualifier's wrapper keeps trtol at 7, the RF benches read the detector's
-response low (5.6% at -56 dBm on a short chain probe at tt against a finely
-paced reference); the settings that read it within 2% cost 21 to 27% more
-iterations in the burst, and the item is listed in `signoff/pending`.
+| Block | Listening | Power-down, CLK running |
+|---|---|---|
+| bias | 1.06 uA | 0.41 nA |
+| detector and dummy | 2.98 uA | 0.04 nA |
+| amplifier | 4.76 uA | 6.46 nA |
+| comparator | 0.76 uA | 2.40 nA |
+| qualifier | 0.22 uA | 9.43 nA |
+| total | 9.78 uA | 18.7 nA |
+
+Other figures of the same run: the OTA's high-pass corner is 856 / 695 / 1055 Hz
+and its low-pass corner 19.7 / 16.0 / 24.1 kHz (`ota_loop`). At -70 dBm OUT
+moves by 1.38 / 1.62 / 1.16 mV. The match peaks at 434.4 / 434.6 / 434.2 MHz on
+the extracted core. The model's chain threshold (OUT's swing to the trip, with
+the comparator's delay) is 21.7 / 21.9 / 21.0 mV and 21.2 mV at ss, 85 C. The
+planted faults `startup_open`, `run_end_short`, `model_hp_from_fast` (46% at the
+band-pass peak, where the 6 us reading alone gave 13.5%) and
+`sense_source_on_ref` were each caught in that run.
+
+The run took 53.6 minutes (3217 s) on 8 cores with nothing else running, over
+the 45-minute aim, and about 310 core-minutes of ngspice time, over the
+250-minute aim (`doc/design_notes.rst`, CPU time of the benches). The RF
+testbenches read the detector's response a little low with the step settings
+that CI can afford (`rf_step_control` in `signoff/pending`).
 
 ## Ports
 
