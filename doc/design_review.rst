@@ -226,11 +226,13 @@ the finding now; where that run is still to come, it says so.
      - serious
      - The comparator's tail comes from a Vgs over a poly resistor and the
        pair works in moderate to strong inversion, so the rising threshold
-       stays within 19.8 to 20.6 mV over five corners. The OTA's replica
+       stays within 19.2 to 20.6 mV over five corners, falling slightly with
+       temperature as the detector's response does. The OTA's replica
        current comes from a Vgs over a poly resistor too, which holds the
        high-pass corner within 0.69 to 1.06 kHz at the three corners. The
-       model's threshold at 85 C is still short of -58.0 dBm, as listed in
-       ``signoff/pending``.
+       model's threshold is -57.96 dBm at ff_085C_1v98 and -57.72 dBm at
+       ss_085C_1v62, still short of -58.0 dBm after three recorded attempts,
+       as listed in ``signoff/pending``.
      - ``threshold`` (project row ``wake_threshold``, the model's threshold
        in dBm) at three corners and at ss_085C_1v62; ``wake_m56`` at
        ss_085C_1v62 in ``signoff/lesvane_crossed.toml``
