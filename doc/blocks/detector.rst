@@ -368,15 +368,15 @@ The figures below come from one whole run of ``signoff run signoff/lesvane_detec
    * - LVS
      - match, with the eight end fingers and two end tails dropped as shorted dummies
    * - core_m56 at tt_025C_1v80 (at least 0.39 mV)
-     - 0.421 mV, met
+     - 0.421 mV, met (0.434 mV with the tails at 250 nA, below)
    * - core_m56_corners at ss_n20C_1v62 (stretch)
-     - 0.483 mV
+     - 0.483 mV (0.504 mV)
    * - core_m56_corners at ff_085C_1v98 (stretch)
-     - 0.354 mV, below 0.39 mV
+     - 0.354 mV, below 0.39 mV (0.361 mV)
    * - planted fault ``tests/faults/sense_source_on_ref.patch``
      - caught by LVS
 
-Before the retune, with the 430 nH tuned on the schematic, the same run gave 0.408, 0.474 and 0.338 mV, and the schematic (``signoff sim signoff/lesvane_detector.toml core --corner NAME --samples 0 --schematic``) 0.439, 0.510 and 0.366 mV at tt, ss and ff. The loss on extraction is the load on the RF lines, which detunes the match: signoff's schematic deck at tt with 4.55 fF from RFP and 5.2 fF from RFN to VSS added by hand (``ngspice -b run.sp``) gave 0.408 mV as well. Retuning the shunt inductors once at tt on the extracted core won back half of it. Those earlier runs had tail units of W=1 L=20; the figures in the table are on the W=5 L=20 units of the schematic. Each corner takes 66 to 90 s of analysis on one thread.
+Before the retune, with the 430 nH tuned on the schematic, the same run gave 0.408, 0.474 and 0.338 mV, and the schematic (``signoff sim signoff/lesvane_detector.toml core --corner NAME --samples 0 --schematic``) 0.439, 0.510 and 0.366 mV at tt, ss and ff. The loss on extraction is the load on the RF lines, which detunes the match: signoff's schematic deck at tt with 4.55 fF from RFP and 5.2 fF from RFN to VSS added by hand (``ngspice -b run.sp``) gave 0.408 mV as well. Retuning the shunt inductors once at tt on the extracted core won back half of it. Those earlier runs had tail units of W=1 L=20; the figures in the table are on the W=5 L=20 units of the schematic. Each corner takes 66 to 90 s of analysis on one thread. With the VBN_DET reference a tail unit of its own, so that each tail unit carries 250 nA instead of about 410 nA, the whole CI run of cd03999 read 0.434, 0.504 and 0.361 mV at tt, ss and ff (extracted, SIGNOFF PASS); the pairs sit deeper in weak inversion, which raises the response by about 3%.
 
 Problems met in layout
 ~~~~~~~~~~~~~~~~~~~~~~
